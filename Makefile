@@ -1,0 +1,59 @@
+# Jalcyc build and test targets
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/jalcyc.toml
+CORNER ?= tt
+VIN ?= 0.2
+COSIM := build/cosim
+
+.PHONY: all cosim walk test unit convert sim signoff check plots clean
+
+all: cosim
+
+# Sequencer as a d_cosim library. vlnggen names its output after the one .v source, so the
+# SystemVerilog files are joined into one.
+cosim: $(COSIM)/sequencer.so
+
+$(COSIM)/sequencer.so: rtl/sequencer.sv rtl/sequencer_cosim.sv
+	rm -rf $(COSIM)/sequencer_obj_dir && mkdir -p $(COSIM)
+	cat $^ > $(COSIM)/sequencer.v
+	cd $(COSIM) && ngspice -- vlnggen -sv --top-module sequencer_cosim sequencer.v > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	test -f $@ || { cat $(COSIM)/vlnggen.log; exit 1; }
+
+$(COSIM)/walk.so: tests/cases/walk_cosim.sv
+	rm -rf $(COSIM)/walk_obj_dir && mkdir -p $(COSIM)
+	cp $< $(COSIM)/walk.v
+	cd $(COSIM) && ngspice -- vlnggen -sv --top-module sequencer_cosim walk.v > walk.log 2>&1 || { cat walk.log; exit 1; }
+	test -f $@ || { cat $(COSIM)/walk.log; exit 1; }
+
+# Walking one through every cosim output, on a test wrapper whose ports match the product's
+walk: $(COSIM)/sequencer.so $(COSIM)/walk.so
+	cmp $(COSIM)/sequencer_obj_dir/outputs.h $(COSIM)/walk_obj_dir/outputs.h
+	cmp $(COSIM)/sequencer_obj_dir/inputs.h $(COSIM)/walk_obj_dir/inputs.h
+	mkdir -p build/walk && cd build/walk && ngspice -b ../../tests/cases/walking_one.sp > walking_one.log 2>&1 || { cat walking_one.log; exit 1; }
+	$(PYTHON) tests/check_walk.py build/walk/walk.txt
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+test: cosim walk unit
+
+# One transistor conversion of a DC input, for example make convert VIN=0.2
+convert: cosim
+	$(SIGNOFF) sim $(CONFIG) conversion --corner $(CORNER) --at vin=$(VIN) --out build/convert
+
+# Datasheet plots (doc/img), from one conversion at tt
+plots: convert
+	$(PYTHON) doc/plots.py build/convert
+
+sim: cosim
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim_$(BENCH)
+
+signoff: cosim
+	$(SIGNOFF) run $(CONFIG)
+
+# The CI check: short tests, then the whole sign-off run
+check: test signoff
+
+clean:
+	rm -rf build

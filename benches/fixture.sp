@@ -1,0 +1,24 @@
+* Bench supplies, reference and clock shared by the converter benches
+.param period=2.2727u
+
+* supplies ramped in 1 us, and the 1 uA bench current. Runs start from zero charge (uic), since
+* the OTA inputs and capacitor plates of a switched-capacitor circuit have no DC operating point.
+Vdda vdda 0 pwl(0 0 1u {vdd})
+Vdvdd dvdd 0 pwl(0 0 1u {dvdd})
+Ibias vdda ibias 1u
+
+* bench reference through 100 Ohm, with 100 pF off chip
+Vrefp refp_src 0 0.80
+Rrefp refp_src vrefp 100
+Crefp vrefp 0 100p
+Vrefn refn_src 0 0.30
+Rrefn refn_src vrefn 100
+Crefn vrefn 0 100p
+Vcm cm_src 0 0.55
+Rcm cm_src vcm 100
+Ccm vcm 0 100p
+
+* clock with 200 ps edges through 1 kOhm, rising at every multiple of the period
+Vclk clk_src 0 pulse(0 {dvdd} 0 200p 200p {period/2 - 200p} {period})
+Rclk clk_src clk 1k
+Cclk clk 0 20f

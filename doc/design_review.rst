@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had no part in it, working from the
+specification and the plan alone. Each finding below was shown with a failing case. The table
+gives the fix taken and the test or run in this project that covers it. Where the covering run is
+not built yet, the finding's key in ``signoff/pending`` says what is missing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 30 30 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - serious
+     - Reversing the replica's charge in S2 leaves C2 with charge taken against the uncorrected
+       summing node (residue error about 1 mV at 60 dB); a feedback replica with one C4 cannot
+       inject Vref in both S1 and S2.
+     - Replicas C2_pre and C4_pre of 1 pF a side, charged in S1 with b registered at the S1 edge.
+       C2 starts S2 empty.
+     - ``tests/test_charge_model.py`` (review case: 0.056 mV against 0.05 mV, a listed miss, and
+       0.07 mV held); the residue bench (``residue_error``) at every corner with 40 samples.
+   * - 2
+     - serious
+     - C_me in series in S2 only: S4 is a second full transfer on the same summing node, giving
+       2.3 mV of residue error and up to 6.5 LSB of code error with 2 mV of offset.
+     - C_me is stored only in S1 and stays in series from S2 through S4.
+     - ``test_offset_alone_leaves_no_residue_error`` in the charge model; the residue bench;
+       ``dc_codes``.
+   * - 3
+     - serious
+     - The hold OTA auto-zeroed in unity gain while C3 sampled, so every residue carried -Vos_h,
+       and its input common mode rose to 0.55 V, above 0.40 V at ss_cold.
+     - C3 samples with its top plate on vcmi. No PMOS-input OTA is ever put in unity gain. C_he
+       alone corrects the hold OTA, which keeps C_hp in feedback through S3 and S4.
+     - The charge model with Vos_h = 5 mV; the residue bench at ss_cold with 40 samples, which also
+       prints the largest hold OTA input common mode of the run (``hold_input_cm_v``).
+   * - 4
+     - moderate
+     - The transfer of the sample from C4 to C1 had no prediction: a 0.21% gain error at 60 dB,
+       1.48 LSB worst over a DC sweep.
+     - vin is sampled on C4 and C4_pre in P1, predicted into C2_pre in P2 and transferred into C1
+       in P3 with C_me in series.
+     - ``test_worst_code_error_over_a_fine_dc_sweep`` (0.581 LSB over 401 inputs); ``dc_codes``
+       at ss_cold and ff_hot.
+   * - 5
+     - serious
+     - A 1/0.13 um switch measures 436 kOhm (NMOS) and 310 kOhm (PMOS) at ss, 1.08 V, -40 C, a
+       200 ns time constant and a 29 degree phase-margin loss.
+     - Every switch on a 0.30 to 0.80 V node is a 6/0.13 um CMOS pair (15.7 kOhm worst at ss_cold,
+       ``benches/switch_ron.sp``). The loop benches carry the switches at the corner's operating
+       point.
+     - ``loop_main`` and ``loop_hold`` at ss_cold; the on-resistance sweep of
+       ``benches/switch_ron.sp``, run at the three corners. The sweep at the crossings is pending
+       (``crossings``).
+   * - 6
+     - moderate
+     - Reference cycles ending at +-0.5 V read a false error where gain drops; a 0 V input keeps
+       residues near +-0.5 V, and no bench checked a conversion after an overrange.
+     - The reference step comes from cycles inside the swing. ``conversion_typ`` starts with a
+       +0.6 V input and judges the codes after it.
+     - The residue bench, whose reference cycles start from about +-0.4 V (outputs +-0.3 V);
+       ``conversion_typ``.
+   * - 7
+     - moderate
+     - The d_cosim shim corrupts ports over 32 bits, reads bit 0 as the MSB, and ignores UNKNOWN
+       inputs, so a mid-rail comparator reads as the last decision.
+     - Cosim ports of 32 bits or fewer in the order of the generated outputs.h. Bridges at dvdd,
+       thresholds at 0.3 and 0.7 dvdd.
+     - ``make walk`` (a walking one through all 46 outputs, plus the four inputs, on the
+       converter's own node list); the converter benches fail when the comparator is between
+       thresholds at a sampling edge.
+   * - 8
+     - serious
+     - The noise budget counted only kT/C. With OTA noise and the noise stored on C_me and C_he,
+       the input-referred noise reaches 0.45 mV and the SNR 55.5 dB.
+     - C_me = C_he = 4 pF, and the noise budget is summed event by event.
+     - Pending (``model``): the model bench with noise from .noise at ff_hot.
+   * - 9
+     - serious
+     - The residue error had no allocation, and C_me and C_he hold for three periods, not 4.5 us.
+     - An allocation summing to 0.5 mV, and off switches with gates at the rail.
+     - The residue bench at ff_hot with 40 samples. The quarter-clock-rate run outside CI is
+       pending (``residue_slow_clock``).
+   * - 10
+     - moderate
+     - CI time grows past the 120-minute limit once extracted residue runs and faults are added.
+     - All residue cycles in one run, residue_error held in the models configuration only.
+     - The timed CI run in the CPU time record (Run times). The timed extracted residue sample is
+       pending until the layout exists (``layout``).

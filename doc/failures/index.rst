@@ -1,0 +1,22 @@
+Design failures
+===============
+
+Each note gives what was seen, its cause and the fix.
+
+.. toctree::
+
+   node_names
+   s1_settling
+   operating_point
+   hold_sampling
+   switch_width
+   driver_step
+   ota_gain
+   bias_ss_cold
+   loop_bench_dc
+   cmfb_offset
+   control_measures
+   cosim_order
+   hold_common_mode
+   hold_flip
+   vcmi_impedance

@@ -1,0 +1,77 @@
+# Jalcyc
+
+Jalcyc is a 10-bit, 10 kS/s fully differential algorithmic (cyclic) ADC for the housekeeping
+supervisor of a power-management chip on IHP SG13G2 (sg13_lv devices, 1.2 V, cap_cmim capacitors).
+It converts battery, rail and die-temperature voltages over a +-0.5 V differential full scale with
+under 40 uW of analog power.
+
+One residue stage is used for every bit. Its multiply-by-two recharges the residue capacitor C1 from
+V to -V through the crossed outputs of a hold amplifier, so the gain of two needs no capacitor ratio,
+and predictive correlated double sampling on C_me and C_he removes the OTA offsets and most of their
+finite-gain error. The technique is described in "Efficient error-cancelling algorithmic ADC"
+(Zheng, Min, Moon and Temes), sections 3 and 4.
+
+## Block diagram
+
+```
+              vrefp vrefn vcm                     ibias
+                   |                                |
+ vinp/vinn --> [ residue network ]<--> [ main OTA ] |   [ bias_gen ] --> vbp vbpc vbn vbnc vbcmp vcmi
+                   ^      |   ^            |        |
+                   |      |   +--- out ----+------> [ comparator ] --> q
+                   |      v                |                              |
+                   |  [ hold network ]<--> [ hold OTA ]                   |
+                   |                                                      v
+                   +-- 38 phases <-- [ phase drivers ] <-- [ sequencer (d_cosim) ] <-- clk rst_n start
+                                                                  |
+                                                           dout[9:0] valid
+```
+
+| block | file | function |
+|---|---|---|
+| main OTA, hold OTA | cells/ota_main.sp, cells/ota_hold.sp | folded cascode, PMOS input, gain-boosted NMOS cascodes, switched-capacitor CMFB |
+| residue network | cells/residue_network.sp | C1 C2 C4, replicas C_pre C2_pre C4_pre, C_me, CMOS switches |
+| hold network | cells/hold_network.sp | C3 C_hp C_he and switches |
+| comparator | cells/comparator.sp (preamp.sp, latch.sp) | auto-zeroed preamplifier and regenerative latch |
+| bias network | cells/bias_gen.sp | cascode biases from a 1 uA bench current, buffered vcmi |
+| phase drivers | cells/phase_driver.sp, cells/phase_driver_late.sp | 20 ns dead time, fast (top plate) or late (bottom plate) turn-off |
+| switches | cells/tgate.sp, cells/nswitch.sp | CMOS pair for 0.30 to 0.80 V, NMOS for nodes near vcmi |
+| sequencer | rtl/sequencer.sv, rtl/sequencer_cosim.sv | phases and output word, run in ngspice through d_cosim |
+| levels | cells/residue_stage.sp, cells/control.sp, cells/jalcyc.sp | residue stage, sequencer with drivers, converter |
+
+The switch table, the charge equation of each step and the changes from the original plan are in
+doc/architecture.rst.
+
+## Results
+
+RESULTS_TABLE
+
+## Tools
+
+The project needs the sign-off command `signoff`, which judges every figure against the locked
+limits in signoff/jalcyc.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that fails is on the pending list, signoff/pending. It also
+needs ngspice 45 (with d_cosim and `ngspice vlnggen`), Verilator, Icarus Verilog, the IHP SG13G2 kit
+under $PDK_ROOT, GNU make and Python 3 with the packages in requirements.txt.
+
+## Use
+
+```
+make convert VIN=0.2        # one transistor conversion of a DC input at tt, prints the code
+make check                  # short tests, walking-one deck, then signoff run, whole
+```
+
+`make convert` takes about 5 minutes on one core. `make check` is what CI runs; it takes about 40
+minutes on 8 cores. `make sim BENCH=residue CORNER=ff_hot` runs one bench at one corner.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| cells/ | one subcircuit a file |
+| rtl/ | sequencer and its d_cosim wrapper |
+| benches/ | ngspice decks and their post-processing |
+| model/ | switch table, ideal-switch charge model, waveform measurements |
+| signoff/ | configuration, copied limits, pending list |
+| tests/ | short tests; tests/cases holds inputs written here |
+| doc/ | architecture, design review, design failures, datasheet, run times |
