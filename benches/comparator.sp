@@ -5,27 +5,30 @@ comparator offset after auto-zero, binary search of the trip point
 .param cycle={4*period}
 .param edge=0.2n
 .param dead=20n
-.param quick=1n
+.param turnoff=1n
 
 * supplies and references
 vdd vdda 0 {vdd}
 vdrv vdrv 0 {vdd}
 vref vcmsrc 0 0.55
 rref vcmsrc vcm 1k
+* Without decoupling the vcm node is stiff and the latch edge once stopped a run with timestep too small.
+cref vcm 0 2p
 ibias vdrv vbcmp 0.5u
 xbias vbcmp vbcmp 0 0 sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * phases
 * az starts high so that the operating point holds the preamp in its own loop.
-vaz azin 0 pulse({vdd} 0 {2*period+quick} {edge} {edge} {2*period+dead-quick} {cycle})
-vtrk trkin 0 pulse(0 {vdd} {2*period+dead} {edge} {edge} {period-dead+quick} {cycle})
-vlat latin 0 pulse(0 {vdd} {3*period+dead} {edge} {edge} {period-dead+quick} {cycle})
+vaz azin 0 pulse({vdd} 0 {2*period+turnoff} {edge} {edge} {2*period+dead-turnoff} {cycle})
+vtrk trkin 0 pulse(0 {vdd} {2*period+dead} {edge} {edge} {period-dead+turnoff} {cycle})
+vlat latin 0 pulse(0 {vdd} {3*period+dead} {edge} {edge} {period-dead+turnoff} {cycle})
 xdaz vdrv 0 azin az azb phase_driver
 xdtrk vdrv 0 trkin trk trkb phase_driver
 xdlat vdrv 0 latin lat latb phase_driver
 
 * main output stand-in
-* The step source adds 2 mV differential from the second cycle on, so the decision-time run sees -1 mV then +1 mV.
+* The step source adds 2 mV differential from the second cycle on, so the decision-time run sees
+* 1 mV below and then 1 mV above the trip point.
 vdiffp dp 0 0
 vstep dstep 0 pulse(0 1m {cycle+period} {edge} {edge} 1 2)
 einp srcp 0 vol='0.55 + v(dp) + v(dstep)'

@@ -4,7 +4,7 @@
 + b2z b2z_b t4x t4x_b t4z t4z_b bin bin_b b4p b4p_b b4n b4n_b b4z b4z_b
 + tpg tpg_b tpz tpz_b bph bph_b bpo bpo_b bpz bpz_b rg rg_b rz rz_b
 + b2po b2po_b b2pz b2pz_b b4pp b4pp_b b4pn b4pn_b b4pz b4pz_b h1t h1t_b h2t h2t_b
-+ h1b h1b_b h2b h2b_b az az_b trk trk_b lat lat_b cm1 cm1_b cm2 cm2_b hps hps_b hpz hpz_b hoz hoz_b
++ h1b h1b_b h2b h2b_b az az_b trk trk_b lat lat_b cm1 cm1_b cm2 cm2_b hps hps_b hpz hpz_b hoz hoz_b gz gz_b oz oz_b
 
 * Sequencer
 * The shim reads bit 0 of each d_cosim vector as the port's most significant bit, and the ports
@@ -13,7 +13,7 @@
 .model adc_logic adc_bridge in_low={0.3*dvdd} in_high={0.7*dvdd}
 .model dac_phase dac_bridge out_low=0 out_high={dvdd} t_rise=200p t_fall=200p
 ABIN [clk rst_n start q] [d_clk d_rst_n d_start d_comp] adc_logic
-ASEQ [d_clk d_rst_n d_start d_comp] [d_trk d_az d_h2b d_h1b d_h2t d_h1t d_b4pz d_b4pn d_b4pp d_b2pz d_b2po d_rz d_rg d_bpz d_bpo d_bph d_tpz d_tpg d_b4z d_b4n d_b4p d_bin d_t4z d_t4x d_b2z d_b2o d_b1o d_b1z d_b1h d_t1z d_t1x d_xz d_hoz d_hpz d_hps d_cm2 d_cm1 d_lat d_valid d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0] sequencer
+ASEQ [d_clk d_rst_n d_start d_comp] [d_trk d_az d_h2b d_h1b d_h2t d_h1t d_b4pz d_b4pn d_b4pp d_b2pz d_b2po d_rz d_rg d_bpz d_bpo d_bph d_tpz d_tpg d_b4z d_b4n d_b4p d_bin d_t4z d_t4x d_b2z d_b2o d_b1o d_b1z d_b1h d_t1z d_t1x d_xz d_oz d_gz d_hoz d_hpz d_hps d_cm2 d_cm1 d_lat d_valid d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0] sequencer
 ABOUT [d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0 d_valid]
 + [dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 valid] dac_phase
 
@@ -56,6 +56,8 @@ ABR_cm2 [d_cm2] [s_cm2] dac_phase
 ABR_hps [d_hps] [s_hps] dac_phase
 ABR_hpz [d_hpz] [s_hpz] dac_phase
 ABR_hoz [d_hoz] [s_hoz] dac_phase
+ABR_gz [d_gz] [s_gz] dac_phase
+ABR_oz [d_oz] [s_oz] dac_phase
 
 * Phase drivers: fast turn-off for top plates, late turn-off for bottom plates
 XD_xz vdda vssa s_xz xz xz_b phase_driver
@@ -96,4 +98,6 @@ XD_cm2 vdda vssa s_cm2 cm2 cm2_b phase_driver
 XD_hps vdda vssa s_hps hps hps_b phase_driver_late
 XD_hpz vdda vssa s_hpz hpz hpz_b phase_driver_late
 XD_hoz vdda vssa s_hoz hoz hoz_b phase_driver_late
+XD_gz vdda vssa s_gz gz gz_b phase_driver
+XD_oz vdda vssa s_oz oz oz_b phase_driver_late
 .ends control

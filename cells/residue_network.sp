@@ -3,7 +3,7 @@
 + xz t1x t1z b1h b1h_b b1z b1z_b b1o b1o_b b2o b2o_b b2z b2z_b
 + t4x t4z bin bin_b b4p b4p_b b4n b4n_b b4z b4z_b
 + tpg tpz bph bph_b bpo bpo_b bpz bpz_b
-+ rg rz b2po b2po_b b2pz b2pz_b b4pp b4pp_b b4pn b4pn_b b4pz b4pz_b
++ rg rz b2po b2po_b b2pz b2pz_b b4pp b4pp_b b4pn b4pn_b b4pz b4pz_b gz oz oz_b
 
 * Every capacitor is built from 0.25 pF cap_cmim units with the top plate on the summing side,
 * so 1 pF is four units and C_me (4 pF, for kT/C noise) is sixteen. Inner nodes end in _p or _n
@@ -54,6 +54,10 @@ XC4PREp_3 r4_p b4p_p cap_cmim w=12.8u l=12.8u
 XC4PREp_4 r4_p b4p_p cap_cmim w=12.8u l=12.8u
 
 * side p: summing node and C1 switches
+* gz and oz reset the OTA input and output in R4, the last cycle's S4, so a clipped conversion
+* leaves no charge on C_me
+XSGZp gp vcmi gz vssa nswitch
+XSOZp outp vcm oz oz_b vdda vssa tgate
 XSXZp x_p vcmi xz vssa nswitch
 XST1Xp t1_p x_p t1x vssa nswitch
 XST1Zp t1_p vcmi t1z vssa nswitch
@@ -153,6 +157,10 @@ XC4PREn_3 r4_n b4p_n cap_cmim w=12.8u l=12.8u
 XC4PREn_4 r4_n b4p_n cap_cmim w=12.8u l=12.8u
 
 * side n: summing node and C1 switches
+* gz and oz reset the OTA input and output in R4, the last cycle's S4, so a clipped conversion
+* leaves no charge on C_me
+XSGZn gn vcmi gz vssa nswitch
+XSOZn outn vcm oz oz_b vdda vssa tgate
 XSXZn x_n vcmi xz vssa nswitch
 XST1Xn t1_n x_n t1x vssa nswitch
 XST1Zn t1_n vcmi t1z vssa nswitch

@@ -47,47 +47,49 @@ bottom plates. The decision b is registered on the edge that leaves P4 or S4.
 === ====== ================== ======== ===============================================
 bit phase  asserted in        driver   switch
 === ====== ================== ======== ===============================================
-0   xz     S1 P2              top      x to vcmi
-1   t1x    S2 S4 P1 P3 P4     top      C1 top to x
-2   t1z    S3 P2              top      C1 top to vcmi
+0   xz     P1 P2 S1 R4        top      x to vcmi
+1   t1x    P3 P4 S2 S4        top      C1 top to x
+2   t1z    P1 P2 S3 R4        top      C1 top to vcmi
 3   b1h    S2                 bottom   C1 bottom to hold_x
-4   b1z    S3 P2              bottom   C1 bottom to vcm
-5   b1o    S4 P1 P3 P4        bottom   C1 bottom to out
+4   b1z    P1 P2 S3 R4        bottom   C1 bottom to vcm
+5   b1o    P3 P4 S4           bottom   C1 bottom to out
 6   b2o    S2 S3              bottom   C2 bottom to out
-7   b2z    S1 S4 P1 P2 P3 P4  bottom   C2 bottom to vcm
-8   t4x    S2 P3              top      C4 top to x
-9   t4z    S1 S3 S4 P1 P4     top      C4 top to vcmi
+7   b2z    all but S2 S3      bottom   C2 bottom to vcm
+8   t4x    P3 S2              top      C4 top to x
+9   t4z    all but P2 P3 S2   top      C4 top to vcmi
 10  bin    P1                 bottom   C4 and C4_pre bottoms to vin
 11  b4p    S2 with b = +1     bottom   C4 bottom to ref_hi
 12  b4n    S2 with b = -1     bottom   C4 bottom to ref_lo
-13  b4z    S1 S3 S4 P3 P4     bottom   C4 bottom to vcm
-14  tpg    S1                 top      C_pre top to g
-15  tpz    all but S1         top      C_pre top to vcmi
+13  b4z    all but P1 P2 S2   bottom   C4 bottom to vcm
+14  tpg    P1 S1              top      C_pre top to g
+15  tpz    all but P1 S1      top      C_pre top to vcmi
 16  bph    S1                 bottom   C_pre bottom to hold_x
-17  bpo    S4 P4              bottom   C_pre bottom to out
-18  bpz    S2 S3 P1 P2 P3     bottom   C_pre bottom to vcm
-19  rg     S1 P2              top      C2_pre and C4_pre tops to g
-20  rz     all but S1 P2      top      C2_pre and C4_pre tops to vcmi
-21  b2po   S1 P2              bottom   C2_pre bottom to out
-22  b2pz   all but S1 P2      bottom   C2_pre bottom to vcm
+17  bpo    P1 P4 S4           bottom   C_pre bottom to out
+18  bpz    P2 P3 S2 S3 R4     bottom   C_pre bottom to vcm
+19  rg     P2 S1              top      C2_pre and C4_pre tops to g
+20  rz     all but P2 S1      top      C2_pre and C4_pre tops to vcmi
+21  b2po   P2 S1              bottom   C2_pre bottom to out
+22  b2pz   all but P2 S1      bottom   C2_pre bottom to vcm
 23  b4pp   S1 with b = +1     bottom   C4_pre bottom to ref_hi
 24  b4pn   S1 with b = -1     bottom   C4_pre bottom to ref_lo
-25  b4pz   all but S1 P1      bottom   C4_pre bottom to vcm
-26  h1t    S1 S2 P1 P3        top      C_hp top to vcmi
-27  h2t    S3 S4 P1 P2 P4     top      xh to vcmi, C_hp top to gh
-28  h1b    S1 S2 P1 P3        bottom   C3 bottom to hold
-29  h2b    S3 S4 P2 P4        bottom   C3 bottom to out, C_hp bottom to hold
-30  az     S1 S2 P1 P2        top      comparator auto-zero
-31  trk    S3 P3              bottom   comparator input tracks out
-32  lat    S4 P4              top      comparator latch
+25  b4pz   all but P1 S1      bottom   C4_pre bottom to vcm
+26  h1t    P1 P3 S1 S2        top      C_hp top to vcmi
+27  h2t    all but P3 S1 S2   top      xh to vcmi, C_hp top to gh
+28  h1b    P1 P3 S1 S2        bottom   C3 bottom to hold
+29  h2b    P2 P4 S3 S4 R4     bottom   C3 bottom to out, C_hp bottom to hold
+30  az     P1 P2 S1 S2        top      comparator auto-zero
+31  trk    P3 S3              bottom   comparator input tracks out
+32  lat    P4 S4 R4           top      comparator latch
 33  cm1    every other period top      CMFB phase 1
-34  cm2    the other periods   top      CMFB phase 2
-35  hps    S2 P3              bottom   C_hp bottom to out
-36  hpz    S1 P1              bottom   C_hp bottom to vcm
+34  cm2    the other periods  top      CMFB phase 2
+35  hps    P3 S2              bottom   C_hp bottom to out
+36  hpz    P1 S1              bottom   C_hp bottom to vcm
 37  hoz    P1                 bottom   hold outputs to vcm
+38  gz     R4                 top      g to vcmi
+39  oz     R4                 bottom   main outputs to vcm
 === ====== ================== ======== ===============================================
 
-In the d_cosim wrapper, phases 0 to 31 form ``phase_low`` and phases 32 to 37, valid and
+In the d_cosim wrapper, phases 0 to 31 form ``phase_low`` and phases 32 to 39, valid and
 dout[9:0] form ``phase_high_word``. Verilator lists ``phase_low`` first in its outputs.h for these
 widths, so the d_cosim node list starts with phase bit 31 (bit 0 of a vector is its MSB).
 
@@ -97,15 +99,18 @@ Sampling
 The input is sampled on C4 and its replica C4_pre, so the converter gain needs no trim.
 
 P1
-   C4 and C4_pre sample vin with their top plates on vcmi. The main OTA keeps C1 in feedback with
-   the last residue of the previous conversion, so its loop stays closed. The hold network is
-   reset: C_hp's top plate joins gh and vcmi, xh goes to vcmi and the hold outputs to vcm, which
-   empties C3, C_hp and C_he. Nothing else defines the hold OTA's input common mode, and without this
-   reset it drifted to 0.22 V at ff_hot.
+   C4 and C4_pre sample vin with their top plates on vcmi. The main OTA has C_pre in feedback,
+   with x on vcmi, so it leaves whatever state the last conversion left it in and C_me already
+   holds its input error when P2 starts. C_pre's charge does not matter, because it samples V(1)
+   in P4. C1 and C2_pre are emptied. The hold network is reset: C_hp's top plate joins gh and
+   vcmi, xh goes to vcmi and the hold outputs to vcm, which empties C3, C_hp and C_he. Nothing else
+   defines the hold OTA's input common mode, and without this reset it drifted to 0.22 V at
+   ff_hot.
 P2
    C4 floats, both plates open, so it keeps its charge. C4_pre's bottom plate moves from vin to vcm
    with its top plate on g, and the charge goes into the empty C2_pre, so out predicts
-   Vin C4_pre/C2_pre. x is on vcmi, so C_me stores the OTA's input error. C1 is emptied. The hold
+   Vin C4_pre/C2_pre. x is still on vcmi, so C_me keeps storing the OTA's input error. C1 stays
+   empty. The hold
    OTA flips the empty C_hp, so C_he stores its error, and C3 samples out.
 P3
    C4's top plate joins x and its bottom plate goes to vcm. Its charge moves into the empty C1,
@@ -138,6 +143,12 @@ S4, get
    V(k+1) = Q/C1 = 2 V(k) - b Vref C4/C1. C_pre and C3 sample V(k+1). The comparator latches and
    the decision is registered on the next edge.
 
+R4, the tenth cycle's S4
+   The tenth cycle would only give V(11) and b11, which are not in the word. Its S4 resets the main
+   OTA instead: g and x go to vcmi, the outputs to vcm, and every capacitor of the residue network
+   is emptied. After an overrange input the residues clip at the rails, and C_me then stores an
+   "error" of a hundred millivolts that the next conversion's P1 and P2 inherit.
+
 The multiply-by-two needs no capacitor ratio because C1 gives its own charge twice and gets it back.
 C4/C1 only scales the reference, and the input was sampled on C4, so the ratio drops out of the
 code.
@@ -168,15 +179,15 @@ half circuit. With 60 dB of gain and 5 mV of offset on each OTA and C2 = 1.01 C1
 ====================================================== ==========
 case                                                   result
 ====================================================== ==========
-residue error at +0.45 V                               0.056 mV
-residue error at -0.45 V                               0.056 mV
-worst code error, 401 points from -0.4995 to +0.4995 V 0.581 LSB
+residue error at +0.45 V                               0.055 mV
+residue error at -0.45 V                               0.055 mV
+worst code error, 401 points from -0.4995 to +0.4995 V 0.585 LSB
 ====================================================== ==========
 
 The code error meets 0.6 LSB. The residue error misses the 0.05 mV asked of the table by 10%, and
 the test case stays in as a listed miss. It comes from the prediction error of S1, which holds
 about three times the main OTA offset because the replica top plates are emptied on vcmi, not on
-the OTA's own input level. The same table with C2 = C1 gives 0.046 and 0.066 mV at +0.45 and
+the OTA's own input level. The same table with C2 = C1 gives 0.045 and 0.064 mV at +0.45 and
 -0.45 V.
 
 Changes from the plan
@@ -193,6 +204,9 @@ Changes from the plan
   prediction error (about six times the offset) into the hold OTA's stored error. P2 and P3 bring
   C_he from the P1 reset to the charge it holds in steady operation: flipping an emptied C_hp in
   P4 straight after the reset put five times the hold offset on the hold output.
+- P1 closes the main OTA's loop through C_pre with x on vcmi instead of holding the last residue on
+  C1, and the tenth cycle's S4 becomes R4, a reset of the main OTA. After an overrange conversion
+  the next code was wrong (design failure note "Clipped OTA in the next conversion").
 - The hold network is reset in P1: ``h1t`` and ``h2t`` are both asserted, so C_hp's top plate ties
   gh to vcmi, and ``hoz`` holds the hold outputs on vcm. The hold OTA is not put in unity gain by it:
   it has no feedback in P1.

@@ -22,7 +22,7 @@ not built yet, the finding's key in ``signoff/pending`` says what is missing.
        inject Vref in both S1 and S2.
      - Replicas C2_pre and C4_pre of 1 pF a side, charged in S1 with b registered at the S1 edge.
        C2 starts S2 empty.
-     - ``tests/test_charge_model.py`` (review case: 0.056 mV against 0.05 mV, a listed miss, and
+     - ``tests/test_charge_model.py`` (review case: 0.055 mV against 0.05 mV, a listed miss, and
        0.07 mV held); the residue bench (``residue_error``) at every corner with 40 samples.
    * - 2
      - serious
@@ -45,7 +45,7 @@ not built yet, the finding's key in ``signoff/pending`` says what is missing.
        1.48 LSB worst over a DC sweep.
      - vin is sampled on C4 and C4_pre in P1, predicted into C2_pre in P2 and transferred into C1
        in P3 with C_me in series.
-     - ``test_worst_code_error_over_a_fine_dc_sweep`` (0.581 LSB over 401 inputs); ``dc_codes``
+     - ``test_worst_code_error_over_a_fine_dc_sweep`` (0.585 LSB over 401 inputs); ``dc_codes``
        at ss_cold and ff_hot.
    * - 5
      - serious

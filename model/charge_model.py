@@ -147,12 +147,12 @@ class Stage:
         self.step("P4", vin)
         return self.voltages["out"], decision
 
-    def cycle(self, decision):
+    def cycle(self, decision, states=table.BIT_CYCLE):
         """S1 to S4 with a registered decision: returns V(k+1) and the next decision."""
-        for state in ("S1", "S2", "S3"):
+        for state in states[:3]:
             self.step(state, decision=decision)
         upcoming = self.decide()
-        self.step("S4", decision=decision)
+        self.step(states[3], decision=decision)
         return self.voltages["out"], upcoming
 
 
@@ -160,9 +160,9 @@ def convert(stage, vin, cycles=BITS):
     """One conversion: returns the offset-binary code of b1 to b10."""
     residue, decision = stage.sample(vin)
     bits = []
-    for _ in range(cycles):
+    for index in range(cycles):
         bits.append(decision)
-        residue, decision = stage.cycle(decision)
+        residue, decision = stage.cycle(decision, table.LAST_CYCLE if index == cycles - 1 else table.BIT_CYCLE)
     return sum((1 << (BITS - 1 - k)) for k, bit in enumerate(bits[:BITS]) if bit > 0)
 
 

@@ -2,47 +2,52 @@
 
 SAMPLING = ("P1", "P2", "P3", "P4")
 BIT_CYCLE = ("S1", "S2", "S3", "S4")
-STATES = SAMPLING + BIT_CYCLE
+# The last cycle ends in R4 instead of S4: its residue would only give b11, so the main OTA input
+# and output are reset there instead.
+LAST_CYCLE = ("S1", "S2", "S3", "R4")
+STATES = SAMPLING + BIT_CYCLE + ("R4",)
 
 # Phase bit, name and the states in which it is asserted. A phase ending in _b_hi/_b_lo is also
 # gated by the registered decision (b = +1 or b = -1).
 PHASES = [
-    (0, "xz", {"S1", "P2"}),
-    (1, "t1x", {"S2", "S4", "P1", "P3", "P4"}),
-    (2, "t1z", {"S3", "P2"}),
+    (0, "xz", {"S1", "P1", "P2", "R4"}),
+    (1, "t1x", {"S2", "S4", "P3", "P4"}),
+    (2, "t1z", {"S3", "P1", "P2", "R4"}),
     (3, "b1h", {"S2"}),
-    (4, "b1z", {"S3", "P2"}),
-    (5, "b1o", {"S4", "P1", "P3", "P4"}),
+    (4, "b1z", {"S3", "P1", "P2", "R4"}),
+    (5, "b1o", {"S4", "P3", "P4"}),
     (6, "b2o", {"S2", "S3"}),
-    (7, "b2z", {"S1", "S4", "P1", "P2", "P3", "P4"}),
+    (7, "b2z", {"S1", "S4", "P1", "P2", "P3", "P4", "R4"}),
     (8, "t4x", {"S2", "P3"}),
-    (9, "t4z", {"S1", "S3", "S4", "P1", "P4"}),
+    (9, "t4z", {"S1", "S3", "S4", "P1", "P4", "R4"}),
     (10, "bin", {"P1"}),
     (11, "b4p", {"S2"}),
     (12, "b4n", {"S2"}),
-    (13, "b4z", {"S1", "S3", "S4", "P3", "P4"}),
-    (14, "tpg", {"S1"}),
-    (15, "tpz", {"S2", "S3", "S4", "P1", "P2", "P3", "P4"}),
+    (13, "b4z", {"S1", "S3", "S4", "P3", "P4", "R4"}),
+    (14, "tpg", {"S1", "P1"}),
+    (15, "tpz", {"S2", "S3", "S4", "P2", "P3", "P4", "R4"}),
     (16, "bph", {"S1"}),
-    (17, "bpo", {"S4", "P4"}),
-    (18, "bpz", {"S2", "S3", "P1", "P2", "P3"}),
+    (17, "bpo", {"S4", "P1", "P4"}),
+    (18, "bpz", {"S2", "S3", "P2", "P3", "R4"}),
     (19, "rg", {"S1", "P2"}),
-    (20, "rz", {"S2", "S3", "S4", "P1", "P3", "P4"}),
+    (20, "rz", {"S2", "S3", "S4", "P1", "P3", "P4", "R4"}),
     (21, "b2po", {"S1", "P2"}),
-    (22, "b2pz", {"S2", "S3", "S4", "P1", "P3", "P4"}),
+    (22, "b2pz", {"S2", "S3", "S4", "P1", "P3", "P4", "R4"}),
     (23, "b4pp", {"S1"}),
     (24, "b4pn", {"S1"}),
-    (25, "b4pz", {"S2", "S3", "S4", "P2", "P3", "P4"}),
+    (25, "b4pz", {"S2", "S3", "S4", "P2", "P3", "P4", "R4"}),
     (26, "h1t", {"S1", "S2", "P1", "P3"}),
-    (27, "h2t", {"S3", "S4", "P1", "P2", "P4"}),
+    (27, "h2t", {"S3", "S4", "P1", "P2", "P4", "R4"}),
     (28, "h1b", {"S1", "S2", "P1", "P3"}),
-    (29, "h2b", {"S3", "S4", "P2", "P4"}),
+    (29, "h2b", {"S3", "S4", "P2", "P4", "R4"}),
     (30, "az", {"S1", "S2", "P1", "P2"}),
     (31, "trk", {"S3", "P3"}),
-    (32, "lat", {"S4", "P4"}),
+    (32, "lat", {"S4", "P4", "R4"}),
     (35, "hps", {"S2", "P3"}),
     (36, "hpz", {"S1", "P1"}),
     (37, "hoz", {"P1"}),
+    (38, "gz", {"R4"}),
+    (39, "oz", {"R4"}),
 ]
 DECISION_HIGH = {"b4p", "b4pp"}
 DECISION_LOW = {"b4n", "b4pn"}
@@ -53,7 +58,7 @@ DECISION_LOW = {"b4n", "b4pn"}
 # the p side), and the quiet levels vcm and vcmi.
 SWITCHES = [
     ("C_me", "top", "g", None), ("C_me", "bottom", "x", None), ("C2", "top", "x", None),
-    ("x", None, "vcmi", "xz"),
+    ("x", None, "vcmi", "xz"), ("g", None, "vcmi", "gz"), ("out", None, "vcm", "oz"),
     ("C1", "top", "x", "t1x"), ("C1", "top", "vcmi", "t1z"),
     ("C1", "bottom", "hold_x", "b1h"), ("C1", "bottom", "vcm", "b1z"), ("C1", "bottom", "out", "b1o"),
     ("C2", "bottom", "out", "b2o"), ("C2", "bottom", "vcm", "b2z"),

@@ -1,8 +1,9 @@
 // Jalcyc sequencer.
 // A conversion is four sampling periods (P1 to P4) and ten bit cycles of four steps (S1 to S4), one
 // clock period each. The step counter decodes into the switch phases of the residue, hold and comparator
-// networks, and the comparator decision is registered on the rising edge that leaves P4 or S4. The word
-// (b1 first, as dout[9]) is published when the last cycle ends, with valid high for one period.
+// networks, and the comparator decision is registered on the rising edge that leaves P4 or S4. The last
+// cycle's S4 would only give b11, so it resets the main OTA instead (R4). The word (b1 first, as
+// dout[9]) is published when the last cycle ends, with valid high for one period.
 module sequencer #(
     parameter int BITS = 10
 ) (
@@ -10,7 +11,7 @@ module sequencer #(
     input  logic            rst_n,
     input  logic            start,
     input  logic            comp,
-    output logic [37:0]     phases,
+    output logic [39:0]     phases,
     output logic [BITS-1:0] dout,
     output logic            valid
 );
@@ -23,7 +24,7 @@ module sequencer #(
     localparam int RG = 19, RZ = 20, B2PO = 21, B2PZ = 22, B4PP = 23, B4PN = 24, B4PZ = 25;
     localparam int H1T = 26, H2T = 27, H1B = 28, H2B = 29;
     localparam int AZ = 30, TRK = 31, LAT = 32, CM1 = 33, CM2 = 34, HPS = 35, HPZ = 36;
-    localparam int HOZ = 37;
+    localparam int HOZ = 37, GZ = 38, OZ = 39;
 
     logic [1:0]      step;
     logic [3:0]      cycle;
@@ -62,7 +63,7 @@ module sequencer #(
     end
 
     // Phase decode
-    logic p1, p2, p3, p4, s1, s2, s3, s4;
+    logic p1, p2, p3, p4, s1, s2, s3, s4, r4;
 
     always_comb begin
         p1 = (cycle == 4'd0) && (step == 2'd0);
@@ -72,28 +73,29 @@ module sequencer #(
         s1 = (cycle != 4'd0) && (step == 2'd0);
         s2 = (cycle != 4'd0) && (step == 2'd1);
         s3 = (cycle != 4'd0) && (step == 2'd2);
-        s4 = (cycle != 4'd0) && (step == 2'd3);
+        r4 = (cycle == 4'(CYCLES)) && (step == 2'd3);
+        s4 = (cycle != 4'd0) && (step == 2'd3) && !r4;
 
         phases       = '0;
-        phases[XZ]   = s1 | p2;
-        phases[T1X]  = s2 | s4 | p1 | p3 | p4;
-        phases[T1Z]  = s3 | p2;
+        phases[XZ]   = s1 | p1 | p2 | r4;
+        phases[T1X]  = s2 | s4 | p3 | p4;
+        phases[T1Z]  = s3 | p1 | p2 | r4;
         phases[B1H]  = s2;
-        phases[B1Z]  = s3 | p2;
-        phases[B1O]  = s4 | p1 | p3 | p4;
+        phases[B1Z]  = s3 | p1 | p2 | r4;
+        phases[B1O]  = s4 | p3 | p4;
         phases[B2O]  = s2 | s3;
         phases[B2Z]  = ~(s2 | s3);
         phases[T4X]  = s2 | p3;
-        phases[T4Z]  = s1 | s3 | s4 | p1 | p4;
+        phases[T4Z]  = s1 | s3 | s4 | p1 | p4 | r4;
         phases[BIN]  = p1;
         phases[B4P]  = s2 & decision;
         phases[B4N]  = s2 & ~decision;
         phases[B4Z]  = ~(p1 | p2 | s2);
-        phases[TPG]  = s1;
-        phases[TPZ]  = ~s1;
+        phases[TPG]  = s1 | p1;
+        phases[TPZ]  = ~(s1 | p1);
         phases[BPH]  = s1;
-        phases[BPO]  = s4 | p4;
-        phases[BPZ]  = s2 | s3 | p1 | p2 | p3;
+        phases[BPO]  = s4 | p1 | p4;
+        phases[BPZ]  = s2 | s3 | p2 | p3 | r4;
         phases[RG]   = s1 | p2;
         phases[RZ]   = ~(s1 | p2);
         phases[B2PO] = s1 | p2;
@@ -102,16 +104,18 @@ module sequencer #(
         phases[B4PN] = s1 & ~decision;
         phases[B4PZ] = ~(p1 | s1);
         phases[H1T]  = s1 | s2 | p1 | p3;
-        phases[H2T]  = s3 | s4 | p1 | p2 | p4;
+        phases[H2T]  = s3 | s4 | p1 | p2 | p4 | r4;
         phases[H1B]  = s1 | s2 | p1 | p3;
-        phases[H2B]  = s3 | s4 | p2 | p4;
+        phases[H2B]  = s3 | s4 | p2 | p4 | r4;
         phases[AZ]   = s1 | s2 | p1 | p2;
         phases[TRK]  = s3 | p3;
-        phases[LAT]  = s4 | p4;
+        phases[LAT]  = s4 | p4 | r4;
         phases[CM1]  = cm_toggle;
         phases[CM2]  = ~cm_toggle;
         phases[HPS]  = s2 | p3;
         phases[HPZ]  = s1 | p1;
         phases[HOZ]  = p1;
+        phases[GZ]   = r4;
+        phases[OZ]   = r4;
     end
 endmodule

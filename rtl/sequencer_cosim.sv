@@ -3,9 +3,9 @@
 module sequencer_cosim (
     input  logic [3:0]  control,
     output logic [31:0] phase_low,
-    output logic [16:0] phase_high_word
+    output logic [18:0] phase_high_word
 );
-    logic [37:0] phases;
+    logic [39:0] phases;
     logic [9:0]  dout;
     logic        valid;
 
@@ -20,5 +20,5 @@ module sequencer_cosim (
     );
 
     assign phase_low       = phases[31:0];
-    assign phase_high_word = {phases[37:32], valid, dout};
+    assign phase_high_word = {phases[39:32], valid, dout};
 endmodule

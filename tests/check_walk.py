@@ -8,7 +8,7 @@ from model import measure  # noqa: E402
 from model.switch_table import PHASES  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-BIT_NAMES = [name for _, name, _ in sorted(PHASES)[:32]] + [f"dout{bit}" for bit in range(10)] + ["valid", "lat", "cm1", "cm2", "hps", "hpz", "hoz"]
+BIT_NAMES = [name for _, name, _ in sorted(PHASES)[:32]] + [f"dout{bit}" for bit in range(10)] + ["valid", "lat", "cm1", "cm2", "hps", "hpz", "hoz", "gz", "oz"]
 
 
 def instance_line(path, model):
@@ -40,11 +40,11 @@ def main(path):
     last = len(BIT_NAMES) - 1
     for position in range(1, last + 1):
         errors += expect(table, position * 1e-6, position)
-    errors += expect(table, 50.2e-6, last, inverted=True)
-    errors += expect(table, 52.0e-6, 0)
-    for moment in (53.0e-6, 54.0e-6, 55.0e-6):
+    errors += expect(table, 52.2e-6, last, inverted=True)
+    errors += expect(table, 54.0e-6, 0)
+    for moment in (55.0e-6, 56.0e-6, 57.0e-6):
         errors += expect(table, moment, 1)
-    errors += expect(table, 56.0e-6, 2)
+    errors += expect(table, 58.0e-6, 2)
     if errors:
         raise SystemExit("walking one failed:\n" + "\n".join(errors[:20]))
     print(f"walking one: {len(BIT_NAMES)} outputs and 4 inputs in the converter's order")

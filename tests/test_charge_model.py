@@ -47,7 +47,7 @@ def test_offset_alone_leaves_no_residue_error():
         assert abs(cm.residue_error(factory, vin)) < 1e-6
 
 
-@pytest.mark.xfail(strict=False, reason="listed miss: the charge model gives 0.056 mV for this case; predictive CDS leaves about 3 Vos/A")
+@pytest.mark.xfail(strict=False, reason="listed miss: the charge model gives 0.055 mV for this case; predictive CDS leaves about 3 Vos/A")
 def test_residue_error_of_the_review_case():
     for vin in (0.45, -0.45):
         assert abs(cm.residue_error(review_case, vin)) <= 0.05e-3

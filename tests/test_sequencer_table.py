@@ -20,8 +20,8 @@ def trace(tmp_path):
 
 
 def expected_states():
-    """P1 after reset, then one state a clock edge."""
-    sequence = list(switch_table.SAMPLING) + list(switch_table.BIT_CYCLE) * 10
+    """P1 after reset, then one state a clock edge; the tenth cycle ends in R4."""
+    sequence = list(switch_table.SAMPLING) + list(switch_table.BIT_CYCLE) * 9 + list(switch_table.LAST_CYCLE)
     index = 0
     while True:
         yield sequence[index % len(sequence)]

@@ -20,3 +20,4 @@ Each note gives what was seen, its cause and the fix.
    hold_common_mode
    hold_flip
    vcmi_impedance
+   overrange_recovery

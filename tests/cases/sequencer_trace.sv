@@ -5,7 +5,7 @@ module sequencer_trace;
     logic        rst_n = 1'b1;
     logic        start = 1'b1;
     logic        comp = 1'b0;
-    logic [37:0] phases;
+    logic [39:0] phases;
     logic [9:0]  dout;
     logic        valid;
     int          edge_count = 0;

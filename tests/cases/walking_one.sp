@@ -7,11 +7,13 @@ walking one through the sequencer's d_cosim outputs
 
 * clock, reset, start and comparator stimulus
 Vclk clk 0 pulse(0 1.2 {period/2} 200p 200p {period/2 - 200p} {period})
-Vrst rst_n 0 pwl(0 0 0.2u 0 0.2002u 1.2 51.2u 1.2 51.2002u 0 51.7u 0 51.7002u 1.2)
-Vstart start 0 pwl(0 1.2 53.2u 1.2 53.2002u 0 55.2u 0 55.2002u 1.2)
-Vcomp q 0 pwl(0 0 49.7u 0 49.7002u 1.2 50.7u 1.2 50.7002u 0)
+Vrst rst_n 0 pwl(0 0 0.2u 0 0.2002u 1.2 53.2u 1.2 53.2002u 0 53.7u 0 53.7002u 1.2)
+Vstart start 0 pwl(0 1.2 55.2u 1.2 55.2002u 0 57.2u 0 57.2002u 1.2)
+Vcomp q 0 pwl(0 0 51.7u 0 51.7002u 1.2 52.7u 1.2 52.7002u 0)
 ABIN [clk rst_n start q] [d_clk d_rst_n d_start d_comp] adc_logic
-ASEQ [d_clk d_rst_n d_start d_comp] [d_trk d_az d_h2b d_h1b d_h2t d_h1t d_b4pz d_b4pn d_b4pp d_b2pz d_b2po d_rz d_rg d_bpz d_bpo d_bph d_tpz d_tpg d_b4z d_b4n d_b4p d_bin d_t4z d_t4x d_b2z d_b2o d_b1o d_b1z d_b1h d_t1z d_t1x d_xz d_hoz d_hpz d_hps d_cm2 d_cm1 d_lat d_valid d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0] walker
+ASEQ [d_clk d_rst_n d_start d_comp] [d_trk d_az d_h2b d_h1b d_h2t d_h1t d_b4pz d_b4pn d_b4pp d_b2pz d_b2po d_rz d_rg d_bpz d_bpo d_bph d_tpz d_tpg d_b4z d_b4n d_b4p d_bin d_t4z d_t4x d_b2z d_b2o d_b1o d_b1z d_b1h d_t1z d_t1x d_xz d_oz d_gz d_hoz d_hpz d_hps d_cm2 d_cm1 d_lat d_valid d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0] walker
+ABR_oz [d_oz] [oz] dac_logic
+ABR_gz [d_gz] [gz] dac_logic
 ABR_hoz [d_hoz] [hoz] dac_logic
 ABR_hpz [d_hpz] [hpz] dac_logic
 ABR_hps [d_hps] [hps] dac_logic
@@ -61,6 +63,8 @@ ABR_b1h [d_b1h] [b1h] dac_logic
 ABR_t1z [d_t1z] [t1z] dac_logic
 ABR_t1x [d_t1x] [t1x] dac_logic
 ABR_xz [d_xz] [xz] dac_logic
+Coz oz 0 10f
+Cgz gz 0 10f
 Choz hoz 0 10f
 Chpz hpz 0 10f
 Chps hps 0 10f
@@ -113,9 +117,9 @@ Cxz xz 0 10f
 
 .control
 set num_threads=1
-tran 10n 56.5u
+tran 10n 58.5u
 set wr_vecnames
 set wr_singlescale
-wrdata walk.txt v(clk) v(hoz) v(hpz) v(hps) v(cm2) v(cm1) v(lat) v(valid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(trk) v(az) v(h2b) v(h1b) v(h2t) v(h1t) v(b4pz) v(b4pn) v(b4pp) v(b2pz) v(b2po) v(rz) v(rg) v(bpz) v(bpo) v(bph) v(tpz) v(tpg) v(b4z) v(b4n) v(b4p) v(bin) v(t4z) v(t4x) v(b2z) v(b2o) v(b1o) v(b1z) v(b1h) v(t1z) v(t1x) v(xz)
+wrdata walk.txt v(clk) v(oz) v(gz) v(hoz) v(hpz) v(hps) v(cm2) v(cm1) v(lat) v(valid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(trk) v(az) v(h2b) v(h1b) v(h2t) v(h1t) v(b4pz) v(b4pn) v(b4pp) v(b2pz) v(b2po) v(rz) v(rg) v(bpz) v(bpo) v(bph) v(tpz) v(tpg) v(b4z) v(b4n) v(b4p) v(bin) v(t4z) v(t4x) v(b2z) v(b2o) v(b1o) v(b1z) v(b1h) v(t1z) v(t1x) v(xz)
 .endc
 .end
