@@ -69,6 +69,7 @@ save v(q) v(lat) i(vdd)
 
 * binary search over +-8 mV, 10 steps of one full cycle each
 * Every tran starts from a fresh operating point in auto-zero, so no decision carries into the next.
+* A 1 ns step limit keeps ngspice from stalling when the latch sits near metastability.
 let vdd_now = @vdd[dc]
 let top = 0.9 * vdd_now
 let bottom = 0.1 * vdd_now
@@ -85,7 +86,7 @@ while step < 10
   let middle = (low + high) / 2
   let half = middle / 2
   alter vdiffp dc = $&half
-  tran 2n $&tstop
+  tran 2n $&tstop 0 1n
   let qs = -10
   let qv = -10
   let qh = -10
@@ -112,7 +113,7 @@ save v(q) v(lat) i(vdd) v(inp) v(srcp)
 let half = (trip - 1e-3) / 2
 alter vdiffp dc = $&half
 let tstop2 = tsample + tstop
-tran 2n $&tstop2
+tran 2n $&tstop2 0 1n
 let tlat = tsample + 3 * tperiod
 let tend = tsample + tsample
 let tdec = -1

@@ -19,12 +19,12 @@ XMSP1 foldp cmg vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2
 XMSP2 foldp cmg vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit sink under CMFB control
 XMSP3 foldp cmg vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit sink under CMFB control
 XMSP4 foldp cmg vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit sink under CMFB control
-XMSP5 foldp cmg vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit sink under CMFB control
+XMSP5 foldp cmg vssa vssa sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half unit: the sinks carry 2.5 units of tail and 2 of top current, so cmg sits at vbn
 XMSN1 foldn cmg vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit sink under CMFB control
 XMSN2 foldn cmg vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit sink under CMFB control
 XMSN3 foldn cmg vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit sink under CMFB control
 XMSN4 foldn cmg vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit sink under CMFB control
-XMSN5 foldn cmg vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit sink under CMFB control
+XMSN5 foldn cmg vssa vssa sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half unit: the sinks carry 2.5 units of tail and 2 of top current, so cmg sits at vbn
 
 * boosted NMOS cascodes
 XMCNP outp gcp foldp vssa sg13_lv_nmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ low Vdsat at 1 uA, small gate load for the booster

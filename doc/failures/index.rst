@@ -21,3 +21,8 @@ Each note gives what was seen, its cause and the fix.
    hold_flip
    vcmi_impedance
    overrange_recovery
+   preamp_gain
+   latch_memory
+   preamp_miller
+   comparator_offset
+   comparator_bench
