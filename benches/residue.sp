@@ -100,7 +100,12 @@ let hold_input_cm_v = 0
 let step = 21
 while step <= 32
   let moment = step*2.2727e-6 - 40e-9
+  let cm_now = -1
   meas tran cm_now find hold_cm at=$&moment
+  if cm_now < 0
+    echo "hold input common mode not found at $&moment"
+    quit 1
+  end
   if cm_now > hold_input_cm_v
     let hold_input_cm_v = cm_now
   end

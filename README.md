@@ -84,7 +84,8 @@ make convert VIN=0.2        # one transistor conversion of a DC input at tt, pri
 make check                  # short tests, walking-one deck, then signoff run, whole
 ```
 
-`make convert` takes about 5 minutes on one core. `make check` is what CI runs; it takes about 40
+`make convert` takes about 4 minutes on one core. It prints the code, then exits non-zero because
+the model's half of the conversion bench (model_agreement) is not built yet. `make check` is what CI runs; it takes about 40
 minutes on 8 cores. `make sim BENCH=residue CORNER=ff_hot` runs one bench at one corner.
 
 ## Layout of the repository
