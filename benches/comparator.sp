@@ -67,7 +67,8 @@ set gain_text = "$&gain_db"
 destroy all
 save v(q) v(lat) i(vdd)
 
-* binary search over +-8 mV, 10 steps of one full cycle each
+* binary search over +-1 mV, 7 steps of one full cycle each, to 0.016 mV. A trip point outside the
+* range reads as 1 mV, which fails the 0.4 mV row, so the short range can only err toward a miss.
 * Every tran starts from a fresh operating point in auto-zero, so no decision carries into the next.
 * A 1 ns step limit keeps ngspice from stalling when the latch sits near metastability.
 let vdd_now = @vdd[dc]
@@ -78,11 +79,11 @@ let tsample = 4 * tperiod
 let tvalid = 3 * tperiod + 20e-9 + 300e-9
 let thold = tsample + 55e-9
 let tstop = thold + 5e-9
-let low = -8e-3
-let high = 8e-3
+let low = -1e-3
+let high = 1e-3
 let bad = 0
 let step = 0
-while step < 10
+while step < 7
   let middle = (low + high) / 2
   let half = middle / 2
   alter vdiffp dc = $&half

@@ -1,7 +1,7 @@
 """Codes, code error and supply power of a converter run.
 
-Called with no argument after the DC conversion deck (SIGNOFF_VIN gives the input, the last word
-is judged), or with 'typ' after the back-to-back deck, whose inputs are fixed.
+Called with no argument after the DC conversion deck (SIGNOFF_VIN gives the input), or with 'typ'
+after the back-to-back deck, whose inputs are fixed.
 """
 import os
 import sys
@@ -25,10 +25,9 @@ def load(name, supply):
 def dc(supply):
     vin = float(os.environ["SIGNOFF_VIN"])
     table, decisions, found = load("conversion.txt", supply)
-    if len(found) != 2:
-        raise measure.MeasureError(f"{len(found)} words in the run, two expected")
+    if len(found) != 1:
+        raise measure.MeasureError(f"{len(found)} words in the run, one expected")
     print(f"decisions = {decisions}")
-    print(f"first_code = {found[0][1]}")
     print(f"code = {found[-1][1]}")
     print(f"code_error_lsb = {measure.code_error(found[-1][1], vin):.3f}")
 

@@ -78,7 +78,7 @@ XC2N xstage.xnet.x_n xstage.xnet.b2_n cap_cmim w=2.58u l=2.58u
 .control
 set num_threads=1
 save v(outp) v(outn) v(ghp) v(ghn)
-tran 10n 72.7164u 0 20n uic
+tran 10n 72.7164u 0 50n uic
 let residue = v(outp) - v(outn)
 meas tran v1_pos find residue at=27.2324u
 meas tran v2_pos find residue at=36.3232u

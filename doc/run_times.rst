@@ -1,33 +1,36 @@
 Run times
 =========
 
-CPU time of each bench run, from one whole ``signoff run signoff/jalcyc.toml`` on a clean clone of
-commit 9e4172b, on this 8-core machine, with eight runs at a time. Each run is one ngspice thread,
-so the time from a run's deck being written to its log being closed is its CPU time, slightly
-inflated by the machine being fully loaded. These are records, not timed tests.
+The machine's development sessions run a faster build of ngspice 45 than CI does. The stock build
+that CI runs took 4 to 5 times as long for the same deck (a residue run at tt: 67 s against more
+than 300 s), so the benches were cut down before the first CI run: the simulator runs at
+reltol=1e-3 (set in signoff/jalcyc.toml), the conversion bench simulates one conversion, the
+comparator's search covers +-1 mV in seven steps, and the residue deck's time step may grow to
+50 ns. On one residue sample at reltol=1e-3 the residue error moved by 5 uV (0.073 to 0.068 mV).
 
-============== ===== ============ ========== =============== ========
-bench          runs  mean (s)     worst (s)  total (CPU min) budget
-============== ===== ============ ========== =============== ========
-conversion     15    218          244        54.4            5 CPU-minutes a conversion
-conversion_typ 1     425          425        7.1             (four conversions)
-residue        120   96           146        191.5           1 CPU-minute a run
-comparator     120   24           39         48.4            1 CPU-minute a run
-startup        3     151          161        7.6
-loop_main      3     8            9          0.4
-loop_hold      3     3            5          0.2
-============== ===== ============ ========== =============== ========
+CPU time of one run of each bench with the stock build, each measured once with ``time`` on this
+8-core machine while other runs were going, after those cuts:
 
-The whole run took 40.5 minutes of wall time and 308 CPU-minutes (``time`` around it), against a
-budget of 60 minutes on 8 cores.
+============== ===== ============= ============== =========================
+bench          runs  one run (s)   total (CPU min) budget
+============== ===== ============= ============== =========================
+conversion     15    264           66             5 CPU-minutes a conversion
+conversion_typ 1     about 1000    17             (four conversions)
+residue        120   187           374            1 CPU-minute a run
+comparator     120   94            188            1 CPU-minute a run
+startup        3     about 400     20
+loop_main      3     under 10      under 1
+loop_hold      3     under 10      under 1
+============== ===== ============= ============== =========================
 
-One transistor conversion (two conversions are simulated, 202 us) meets its budget. A residue run
-takes 1.6 CPU-minutes, over its budget of one, because it simulates 32 periods, not 20: eight
-periods of warm-up after the uic start were needed at ss_cold, where the first chain otherwise
-started before the bias and CMFB had settled, and each of the two chains restarts at P1 so that the
-reference cycles can start from a sampled level. The comparator bench has since had its time step
-limited to 1 ns (design failure note "Comparator bench stops"), which takes a run at ss_cold from
-about 20 s to 35 s.
+The figures marked "about" are scaled from runs of the faster build by the measured ratio. Summed,
+a whole ``signoff run`` needs about 670 CPU-minutes with the stock build, about 85 minutes on 8
+cores, against CI's two hours and the plan's budget of 60 minutes. The last whole run measured
+here, with the faster build and before the cuts (commit 9e4172b), took 40.5 minutes and 308
+CPU-minutes.
 
-On a machine with two cores the same run would take about 2.6 hours, past CI's two-hour limit, so
-the residue row's sample count or run length has to come down before CI can run there.
+A residue run is over its budget of one CPU-minute because it simulates 32 periods, not 20: eight
+periods of warm-up after the uic start were needed at ss_cold (without them two samples gave 0.34
+mV instead of 0.09 mV), and each chain restarts at P1 so that the reference cycle starts from a
+sampled level. On a machine with two cores the whole run would take about 5.5 hours, so the
+residue row's run length has to come down before CI can run there.

@@ -40,7 +40,7 @@ finite-gain error. The technique is described in "Efficient error-cancelling alg
 | levels | cells/residue_stage.sp, cells/control.sp, cells/jalcyc.sp | residue stage, sequencer with drivers, converter |
 
 The switch table, the charge equation of each step and the changes from the original plan are in
-doc/architecture.rst.
+the documentation, under Jalcyc switch table.
 
 ## Results
 
@@ -84,9 +84,9 @@ make convert VIN=0.2        # one transistor conversion of a DC input at tt, pri
 make check                  # short tests, walking-one deck, then signoff run, whole
 ```
 
-`make convert` takes about 4 minutes on one core. It prints the code, then exits non-zero because
-the model's half of the conversion bench (model_agreement) is not built yet. `make check` is what CI runs; it takes about 40
-minutes on 8 cores. `make sim BENCH=residue CORNER=ff_hot` runs one bench at one corner.
+`make convert` takes about 1 to 5 minutes on one core, depending on the ngspice build. It prints the code, then exits non-zero because
+the model's half of the conversion bench (model_agreement) is not built yet. `make check` is what CI runs; it takes about 85
+minutes on 8 cores with the stock ngspice build (see Run times in the documentation). `make sim BENCH=residue CORNER=ff_hot` runs one bench at one corner.
 
 ## Layout of the repository
 
