@@ -1,6 +1,10 @@
 comparator offset after auto-zero, binary search of the trip point
 .include cells/comparator.sp
 
+* The converter's benches run at reltol=1e-3; the latch near metastability needs 1e-4, or a sample
+* can stop with a time step too small.
+.option reltol=1e-4
+
 .param period=2.273u
 .param cycle={4*period}
 .param edge=0.2n

@@ -6,7 +6,8 @@ that CI runs took 4 to 5 times as long for the same deck (a residue run at tt: 6
 than 300 s), so the benches were cut down before the first CI run: the simulator runs at
 reltol=1e-3 (set in signoff/jalcyc.toml), the conversion bench simulates one conversion, the
 comparator's search covers +-1 mV in seven steps, and the residue deck's time step may grow to
-50 ns. On one residue sample at reltol=1e-3 the residue error moved by 5 uV (0.073 to 0.068 mV).
+50 ns. The comparator deck alone keeps reltol=1e-4, because at 1e-3 one of 120 samples stopped with
+a time step too small while its latch sat near metastability. On one residue sample at reltol=1e-3 the residue error moved by 5 uV (0.073 to 0.068 mV).
 
 CPU time of one run of each bench with the stock build, each measured once with ``time`` on this
 8-core machine while other runs were going, after those cuts:
@@ -23,11 +24,12 @@ loop_main      3     under 10      under 1
 loop_hold      3     under 10      under 1
 ============== ===== ============= ============== =========================
 
-The figures marked "about" are scaled from runs of the faster build by the measured ratio. Summed,
-a whole ``signoff run`` needs about 670 CPU-minutes with the stock build, about 85 minutes on 8
-cores, against CI's two hours and the plan's budget of 60 minutes. The last whole run measured
-here, with the faster build and before the cuts (commit 9e4172b), took 40.5 minutes and 308
-CPU-minutes.
+The figures marked "about" are scaled from runs of the faster build by the measured ratio. The
+whole CI run of commit 48287ae with the faster build took 23 minutes of wall time and 175
+CPU-minutes (98 in residue runs, 52 in comparator runs, 16 in conversions). Scaled by the measured
+ratios of 3.6 to 4.1, a whole run with the stock build needs about 690 CPU-minutes, about 90 minutes
+on 8 cores, against CI's two hours and the plan's budget of 60 minutes. The whole run before the
+cuts (commit 9e4172b, faster build) took 40.5 minutes and 308 CPU-minutes.
 
 A residue run is over its budget of one CPU-minute because it simulates 32 periods, not 20: eight
 periods of warm-up after the uic start were needed at ss_cold (without them two samples gave 0.34

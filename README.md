@@ -45,21 +45,21 @@ the documentation, under Jalcyc switch table.
 ## Results
 
 All figures come from the schematic, with the kit's models, junction areas and estimated wire
-loads; no layout is drawn yet. "Run A" is the whole `signoff run signoff/jalcyc.toml` on a clean
-clone of commit 9e4172b (verdict SIGNOFF FAIL, for the two items fixed since). "Run B" is the set of
-`signoff sim` runs made after the two fixes that followed it (the hold OTA's sinks and the
-comparator bench's time step), at the corners named.
+loads; no layout is drawn yet. "Run C" is the whole `.ci/run` on a clean clone of commit 48287ae
+(verdict SIGNOFF FAIL, for one comparator sample that stopped in ngspice). "Run D" is the
+comparator bench alone at three corners with 40 samples after the fix that followed it
+(`signoff sim signoff/jalcyc.toml comparator --corner tt,ss_cold,ff_hot --samples 40`).
 
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-| dc_codes: code error, DC inputs -0.45, -0.1, 0, 0.2, 0.45 V | 2 LSB | 0.7 | 0.5 | 0.5 | A |
-| back_to_back_codes: +0.6 (code 1023), +0.45, -0.45, +0.45 V | 2 LSB | 0.7 | | | A |
-| power at 10 kS/s, drivers and bias current included | 40 uW (stretch 25) | 21.0 | | | A |
-| residue_error, worst of 40 mismatch samples, C2 = 1.01 C1 | 0.5 mV | 0.240 | 0.151 | 0.445 | A |
-| main OTA phase margin / common-mode margin | 60 / 45 deg | 88.5 / 87.7 | 90.5 / 76.0 | 88.9 / 87.5 | A |
-| hold OTA phase margin / common-mode margin | 60 / 45 deg | 89.1 / 87.1 | 90.7 / 75.8 | 88.8 / 87.1 | B |
-| comparator offset after auto-zero, worst of 40 samples | 0.4 mV | 0.180 | 0.227 (34 samples, B) | 0.398 | A |
-| start-up to both output common modes within 10 mV | 100 us | 9.1 | 9.1 | 9.1 | A (tt), B |
+| dc_codes: code error, DC inputs -0.45, -0.1, 0, 0.2, 0.45 V | 2 LSB | 0.5 | 0.7 | 0.5 | C |
+| back_to_back_codes: +0.6 (code 1023), +0.45, -0.45, +0.45 V | 2 LSB | 0.7 | | | C |
+| power at 10 kS/s, drivers and bias current included | 40 uW (stretch 25) | 21.05 | | | C |
+| residue_error, worst of 40 mismatch samples, C2 = 1.01 C1 | 0.5 mV | 0.239 | 0.147 | 0.445 | C |
+| main OTA phase margin / common-mode margin | 60 / 45 deg | 88.5 / 87.7 | 90.5 / 76.0 | 88.9 / 87.5 | C |
+| hold OTA phase margin / common-mode margin | 60 / 45 deg | 89.1 / 87.1 | 90.7 / 75.8 | 88.8 / 87.1 | C |
+| comparator offset after auto-zero, worst of 40 samples | 0.4 mV | 0.180 | 0.227 | 0.398 | D |
+| start-up to both output common modes within 10 mV | 100 us | 9.1 | 9.1 | 9.1 | C |
 | model SNDR, model agreement, sequencer bench, flow | | not built | | | |
 
 The model rows, the sequencer's bench and the flow are not built yet and stand in signoff/pending,
