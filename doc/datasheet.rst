@@ -42,23 +42,23 @@ next conversion is unaffected.
 Characteristics
 ---------------
 
-Figures are from the schematic. Run C is the whole CI run of commit 48287ae, run D the comparator
-bench alone after the fix that followed it (see the README's results).
+Figures are from the schematic, from run E: the whole CI run on a clean clone of commit 26d7679
+(verdict SIGNOFF OPEN).
 
 ============================================== ========== ======== ======== ======== =====
 parameter                                      limit      tt       ss_cold  ff_hot   run
 ============================================== ========== ======== ======== ======== =====
 resolution                                     10 bits
 conversion rate (440 kHz clock, 44 periods)    10 kS/s
-code error, DC inputs from -0.45 to +0.45 V    2 LSB      0.5      0.7      0.5      C
-code error after a +0.6 V overrange            2 LSB      0.7                        C
-analog supply power at 10 kS/s                 40 uW      21.05                      C
-residue error, worst of 40 samples             0.5 mV     0.239    0.147    0.445    C
-comparator offset, worst of 40 samples         0.4 mV     0.180    0.227    0.398    D
-main OTA phase margin                          60 deg     88.5     90.5     88.9     C
-hold OTA phase margin                          60 deg     89.1     90.7     88.8     C
-common-mode loop margin, least of both OTAs    45 deg     87.1     75.8     87.1     C
-start-up after the supply reaches 90%          100 us     9.1      9.1      9.1      C
+code error, DC inputs from -0.45 to +0.45 V    2 LSB      0.5      0.7      0.5      E
+code error after a +0.6 V overrange            2 LSB      0.7                        E
+analog supply power at 10 kS/s                 40 uW      21.05                      E
+residue error, worst of 40 samples             0.5 mV     0.239    0.147    0.445    E
+comparator offset, worst of 40 samples         0.4 mV     0.180    0.227    0.398    E
+main OTA phase margin                          60 deg     88.5     90.5     88.9     E
+hold OTA phase margin                          60 deg     89.1     90.7     88.8     E
+common-mode loop margin, least of both OTAs    45 deg     87.1     75.8     87.1     E
+start-up after the supply reaches 90%          100 us     9.1      9.1      9.1      E
 ============================================== ========== ======== ======== ======== =====
 
 The reference charge is drawn from the bench reference and is not part of the power figure.

@@ -29,7 +29,8 @@ whole CI run of commit 48287ae with the faster build took 23 minutes of wall tim
 CPU-minutes (98 in residue runs, 52 in comparator runs, 16 in conversions). Scaled by the measured
 ratios of 3.6 to 4.1, a whole run with the stock build needs about 690 CPU-minutes, about 90 minutes
 on 8 cores, against CI's two hours and the plan's budget of 60 minutes. The whole run before the
-cuts (commit 9e4172b, faster build) took 40.5 minutes and 308 CPU-minutes.
+cuts (commit 9e4172b, faster build) took 40.5 minutes and 308 CPU-minutes, and the last CI run
+(commit 26d7679, faster build, comparator at reltol=1e-4) took 23.3 minutes and 177 CPU-minutes.
 
 A residue run is over its budget of one CPU-minute because it simulates 32 periods, not 20: eight
 periods of warm-up after the uic start were needed at ss_cold (without them two samples gave 0.34

@@ -22,7 +22,7 @@ finite-gain error. The technique is described in "Efficient error-cancelling alg
                    |      v                |                              |
                    |  [ hold network ]<--> [ hold OTA ]                   |
                    |                                                      v
-                   +-- 38 phases <-- [ phase drivers ] <-- [ sequencer (d_cosim) ] <-- clk rst_n start
+                   +-- 40 phases <-- [ phase drivers ] <-- [ sequencer (d_cosim) ] <-- clk rst_n start
                                                                   |
                                                            dout[9:0] valid
 ```
@@ -45,21 +45,19 @@ the documentation, under Jalcyc switch table.
 ## Results
 
 All figures come from the schematic, with the kit's models, junction areas and estimated wire
-loads; no layout is drawn yet. "Run C" is the whole `.ci/run` on a clean clone of commit 48287ae
-(verdict SIGNOFF FAIL, for one comparator sample that stopped in ngspice). "Run D" is the
-comparator bench alone at three corners with 40 samples after the fix that followed it
-(`signoff sim signoff/jalcyc.toml comparator --corner tt,ss_cold,ff_hot --samples 40`).
+loads; no layout is drawn yet. They come from one run, "run E": the whole `.ci/run` on a clean clone
+of commit 26d7679, whose verdict is SIGNOFF OPEN (every failing item is on the pending list).
 
 | row | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-| dc_codes: code error, DC inputs -0.45, -0.1, 0, 0.2, 0.45 V | 2 LSB | 0.5 | 0.7 | 0.5 | C |
-| back_to_back_codes: +0.6 (code 1023), +0.45, -0.45, +0.45 V | 2 LSB | 0.7 | | | C |
-| power at 10 kS/s, drivers and bias current included | 40 uW (stretch 25) | 21.05 | | | C |
-| residue_error, worst of 40 mismatch samples, C2 = 1.01 C1 | 0.5 mV | 0.239 | 0.147 | 0.445 | C |
-| main OTA phase margin / common-mode margin | 60 / 45 deg | 88.5 / 87.7 | 90.5 / 76.0 | 88.9 / 87.5 | C |
-| hold OTA phase margin / common-mode margin | 60 / 45 deg | 89.1 / 87.1 | 90.7 / 75.8 | 88.8 / 87.1 | C |
-| comparator offset after auto-zero, worst of 40 samples | 0.4 mV | 0.180 | 0.227 | 0.398 | D |
-| start-up to both output common modes within 10 mV | 100 us | 9.1 | 9.1 | 9.1 | C |
+| dc_codes: code error, DC inputs -0.45, -0.1, 0, 0.2, 0.45 V | 2 LSB | 0.5 | 0.7 | 0.5 | E |
+| back_to_back_codes: +0.6 (code 1023), +0.45, -0.45, +0.45 V | 2 LSB | 0.7 | | | E |
+| power at 10 kS/s, drivers and bias current included | 40 uW (stretch 25) | 21.05 | | | E |
+| residue_error, worst of 40 mismatch samples, C2 = 1.01 C1 | 0.5 mV | 0.239 | 0.147 | 0.445 | E |
+| main OTA phase margin / common-mode margin | 60 / 45 deg | 88.5 / 87.7 | 90.5 / 76.0 | 88.9 / 87.5 | E |
+| hold OTA phase margin / common-mode margin | 60 / 45 deg | 89.1 / 87.1 | 90.7 / 75.8 | 88.8 / 87.1 | E |
+| comparator offset after auto-zero, worst of 40 samples | 0.4 mV | 0.180 | 0.227 | 0.398 | E |
+| start-up to both output common modes within 10 mV | 100 us | 9.1 | 9.1 | 9.1 | E |
 | model SNDR, model agreement, sequencer bench, flow | | not built | | | |
 
 The model rows, the sequencer's bench and the flow are not built yet and stand in signoff/pending,
