@@ -55,7 +55,7 @@ code error after a +0.6 V overrange            2 LSB      0.7                   
 analog supply power at 10 kS/s                 40 uW      21.05                      E
 residue error, worst of 40 samples             0.5 mV     0.239    0.147    0.445    E
 comparator offset, worst of 40 samples         0.4 mV     0.180    0.227    0.398    E
-main OTA phase margin                          60 deg     88.5     90.5     88.9     E
+main OTA phase margin                          60 deg     88.9     90.5     88.5     E
 hold OTA phase margin                          60 deg     89.1     90.7     88.8     E
 common-mode loop margin, least of both OTAs    45 deg     87.1     75.8     87.1     E
 start-up after the supply reaches 90%          100 us     9.1      9.1      9.1      E

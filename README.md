@@ -54,7 +54,7 @@ of commit 26d7679, whose verdict is SIGNOFF OPEN (every failing item is on the p
 | back_to_back_codes: +0.6 (code 1023), +0.45, -0.45, +0.45 V | 2 LSB | 0.7 | | | E |
 | power at 10 kS/s, drivers and bias current included | 40 uW (stretch 25) | 21.05 | | | E |
 | residue_error, worst of 40 mismatch samples, C2 = 1.01 C1 | 0.5 mV | 0.239 | 0.147 | 0.445 | E |
-| main OTA phase margin / common-mode margin | 60 / 45 deg | 88.5 / 87.7 | 90.5 / 76.0 | 88.9 / 87.5 | E |
+| main OTA phase margin / common-mode margin | 60 / 45 deg | 88.9 / 87.5 | 90.5 / 76.0 | 88.5 / 87.7 | E |
 | hold OTA phase margin / common-mode margin | 60 / 45 deg | 89.1 / 87.1 | 90.7 / 75.8 | 88.8 / 87.1 | E |
 | comparator offset after auto-zero, worst of 40 samples | 0.4 mV | 0.180 | 0.227 | 0.398 | E |
 | start-up to both output common modes within 10 mV | 100 us | 9.1 | 9.1 | 9.1 | E |
