@@ -65,7 +65,7 @@ class Stage:
             # A reset switch holds an amplifier output on its quiet level, overriding the amplifier
             if {"out", "vcm"} <= set(driven) or {"hold", "vcm"} <= set(driven):
                 clamped.update(item for item in driven if item in ("out", "hold"))
-                driven = ["vcm"]
+                driven = [item for item in driven if item not in ("out", "hold")]
             if len(driven) > 1:
                 raise ValueError(f"{state}: switches short {' and '.join(driven)}")
             level[index] = driven[0] if driven else None
