@@ -71,7 +71,7 @@ not built yet, the finding's key in ``signoff/pending`` says what is missing.
        inputs, so a mid-rail comparator reads as the last decision.
      - Cosim ports of 32 bits or fewer in the order of the generated outputs.h. Bridges at dvdd,
        thresholds at 0.3 and 0.7 dvdd.
-     - ``make walk`` (a walking one through all 46 outputs, plus the four inputs, on the
+     - ``make walk`` (a walking one through all 51 outputs, plus the four inputs, on the
        converter's own node list); the converter benches fail when the comparator is between
        thresholds at a sampling edge.
    * - 8
