@@ -5,6 +5,12 @@ conversion
 
 .include benches/fixture.sp
 
+* supplies ramped in 1 us, and the 1 uA bench current. Runs start from zero charge (uic), since
+* the OTA inputs and capacitor plates of a switched-capacitor circuit have no DC operating point.
+Vdda vdda 0 pwl(0 0 1u {vdd})
+Vdvdd dvdd 0 pwl(0 0 1u {dvdd})
+Ibias vdda ibias 1u
+
 * differential input through 1 kOhm a side
 Vinp inp_src 0 {0.55 + vin/2}
 Rinp inp_src vinp 1k

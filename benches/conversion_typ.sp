@@ -4,6 +4,12 @@ conversion_typ
 
 .include benches/fixture.sp
 
+* supplies ramped in 1 us, and the 1 uA bench current. Runs start from zero charge (uic), since
+* the OTA inputs and capacitor plates of a switched-capacitor circuit have no DC operating point.
+Vdda vdda 0 pwl(0 0 1u {vdd})
+Vdvdd dvdd 0 pwl(0 0 1u {dvdd})
+Ibias vdda ibias 1u
+
 * differential input through 1 kOhm a side, changed halfway through each conversion
 Vinp inp_src 0 pwl(0 0.850 54.5448u 0.850 54.6448u 0.775 154.5436u 0.775 154.6436u 0.325 254.5424u 0.325 254.6424u 0.775)
 Rinp inp_src vinp 1k

@@ -1,11 +1,5 @@
-* Bench supplies, reference and clock shared by the converter benches
+* Bench reference and clock shared by the converter benches
 .param period=2.2727u
-
-* supplies ramped in 1 us, and the 1 uA bench current. Runs start from zero charge (uic), since
-* the OTA inputs and capacitor plates of a switched-capacitor circuit have no DC operating point.
-Vdda vdda 0 pwl(0 0 1u {vdd})
-Vdvdd dvdd 0 pwl(0 0 1u {dvdd})
-Ibias vdda ibias 1u
 
 * bench reference through 100 Ohm, with 100 pF off chip
 Vrefp refp_src 0 0.80

@@ -5,7 +5,7 @@ residue
 * reset restarts each chain at P1.
 .include cells/residue_stage.sp
 .include cells/control.sp
-.param period=2.2727u
+.include benches/fixture.sp
 
 * supplies and the 1 uA bench current. The run starts with no operating point (uic), since the
 * switched-capacitor nodes have none, so the quiet nodes start at their nominal levels to cut the
@@ -13,22 +13,6 @@ residue
 Vdda vdda 0 {vdd}
 Vdvdd dvdd 0 {dvdd}
 Ibias vdda ibias 1u
-
-* bench reference through 100 Ohm, with 100 pF off chip
-Vrefp refp_src 0 0.80
-Rrefp refp_src vrefp 100
-Crefp vrefp 0 100p
-Vrefn refn_src 0 0.30
-Rrefn refn_src vrefn 100
-Crefn vrefn 0 100p
-Vcm cm_src 0 0.55
-Rcm cm_src vcm 100
-Ccm vcm 0 100p
-
-* clock with 200 ps edges through 1 kOhm, rising at every multiple of the period
-Vclk clk_src 0 pulse(0 {dvdd} 0 200p 200p {period/2 - 200p} {period})
-Rclk clk_src clk 1k
-Cclk clk 0 20f
 
 .ic v(vcmi)=0.306 v(xstage.gp)=0.306 v(xstage.gn)=0.306 v(ghp)=0.306 v(ghn)=0.306
 .ic v(xstage.xnet.x_p)=0.306 v(xstage.xnet.x_n)=0.306 v(xhnet.xh_p)=0.306 v(xhnet.xh_n)=0.306

@@ -158,11 +158,11 @@ class Stage:
 
 def convert(stage, vin, cycles=BITS):
     """One conversion: returns the offset-binary code of b1 to b10."""
-    residue, decision = stage.sample(vin)
+    _, decision = stage.sample(vin)
     bits = []
     for index in range(cycles):
         bits.append(decision)
-        residue, decision = stage.cycle(decision, table.LAST_CYCLE if index == cycles - 1 else table.BIT_CYCLE)
+        _, decision = stage.cycle(decision, table.LAST_CYCLE if index == cycles - 1 else table.BIT_CYCLE)
     return sum((1 << (BITS - 1 - k)) for k, bit in enumerate(bits[:BITS]) if bit > 0)
 
 

@@ -7,8 +7,8 @@ BIT_CYCLE = ("S1", "S2", "S3", "S4")
 LAST_CYCLE = ("S1", "S2", "S3", "R4")
 STATES = SAMPLING + BIT_CYCLE + ("R4",)
 
-# Phase bit, name and the states in which it is asserted. A phase ending in _b_hi/_b_lo is also
-# gated by the registered decision (b = +1 or b = -1).
+# Phase bit, name and the states in which it is asserted. The phases in DECISION_HIGH and
+# DECISION_LOW are also gated by the registered decision (b = +1 or b = -1).
 PHASES = [
     (0, "xz", {"S1", "P1", "P2", "R4"}),
     (1, "t1x", {"S2", "S4", "P3", "P4"}),
