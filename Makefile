@@ -51,11 +51,30 @@ plots: cosim
 sim: cosim
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim_$(BENCH)
 
-signoff: cosim
-	$(SIGNOFF) run $(CONFIG)
+# Every configuration in signoff/, the drawn residue stage's included; the GDS is built, never committed
+signoff: cosim layout
+	status=0; \
+	$(SIGNOFF) run signoff/residue_stage.toml || status=1; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	exit $$status
 
 # The CI check: short tests, then the whole sign-off run
 check: test signoff
 
 clean:
 	rm -rf build
+
+# Residue stage layout (build/layout/residue_stage.gds) and its picture. The kit's PCells load only
+# inside KLayout, so the script runs there rather than under Python.
+.PHONY: layout
+layout:
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/residue_stage.py
+
+# Each block's shortest bench once at the crossings of the specification's ranges, outside CI,
+# for example make crossings CROSSINGS_JOBS=2
+CROSSINGS_OUT ?= build/crossings
+CROSSINGS_JOBS ?= 1
+.PHONY: crossings
+crossings: cosim
+	CROSSINGS_JOBS=$(CROSSINGS_JOBS) bash crossings/run.sh $(CROSSINGS_OUT)

@@ -5,11 +5,10 @@ comparator offset after auto-zero, binary search of the trip point
 * can stop with a time step too small.
 .option reltol=1e-4
 
-.param period=2.273u
+.param period=2.2727u
 .param cycle={4*period}
+.param start=100n
 .param edge=0.2n
-.param dead=20n
-.param turnoff=1n
 
 * supplies and references
 vdd vdda 0 {vdd}
@@ -22,19 +21,29 @@ ibias vdrv vbcmp 0.5u
 xbias vbcmp vbcmp 0 0 sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * phases
-* az starts high so that the operating point holds the preamp in its own loop.
-vaz azin 0 pulse({vdd} 0 {2*period+turnoff} {edge} {edge} {2*period+dead-turnoff} {cycle})
-vtrk trkin 0 pulse(0 {vdd} {2*period+dead} {edge} {edge} {period-dead+turnoff} {cycle})
-vlat latin 0 pulse(0 {vdd} {3*period+dead} {edge} {edge} {period-dead+turnoff} {cycle})
+* The sequencer's outputs all change on the clock edge, and the drivers make the dead time. Each run
+* starts from an operating point in auto-zero and leaves it at the P3 edge, at time start.
+vaz azsrc 0 pulse({vdd} 0 {start} {edge} {edge} {2*period-edge} {cycle})
+vtrk trksrc 0 pulse(0 {vdd} {start} {edge} {edge} {period-edge} {cycle})
+vlat latsrc 0 pulse(0 {vdd} {start+period} {edge} {edge} {period-edge} {cycle})
+raz azsrc azin 1k
+rtrk trksrc trkin 1k
+rlat latsrc latin 1k
 xdaz vdrv 0 azin az azb phase_driver
-xdtrk vdrv 0 trkin trk trkb phase_driver
+xdtrk vdrv 0 trkin trk trkb phase_driver_late
 xdlat vdrv 0 latin lat latb phase_driver
 
+* step ceiling
+* A PWL source with a corner every nanosecond holds the time step to 1 ns through the latch event
+* alone. The control section writes its corners for each run.
+vceiling ceiling 0 pwl(0 0 1 0)
+rceiling ceiling 0 1meg
+
 * main output stand-in
-* The step source adds 2 mV differential from the second cycle on, so the decision-time run sees
-* 1 mV below and then 1 mV above the trip point.
+* The step source adds 2 mV differential from the middle of the second cycle's S1, so the
+* decision-time run sees 1 mV below and then 1 mV above the trip point.
 vdiffp dp 0 0
-vstep dstep 0 pulse(0 1m {cycle+period} {edge} {edge} 1 2)
+vstep dstep 0 pulse(0 1m {start+2.5*period} {edge} {edge} 1 2)
 einp srcp 0 vol='0.55 + v(dp) + v(dstep)'
 einn srcn 0 vol='0.55 - v(dp) - v(dstep)'
 rinp srcp inp 20k
@@ -67,76 +76,141 @@ if gain_db < 1
   quit 1
 end
 set gain_text = "$&gain_db"
-
 destroy all
-save v(q) v(lat) i(vdd)
 
-* binary search over +-1 mV, 7 steps of one full cycle each, to 0.016 mV. A trip point outside the
-* range reads as 1 mV, which fails the 0.4 mV row, so the short range can only err toward a miss.
-* Every tran starts from a fresh operating point in auto-zero, so no decision carries into the next.
-* A 1 ns step limit keeps ngspice from stalling when the latch sits near metastability.
 let vdd_now = @vdd[dc]
 let top = 0.9 * vdd_now
 let bottom = 0.1 * vdd_now
-let tperiod = 2.273e-6
-let tsample = 4 * tperiod
-let tvalid = 3 * tperiod + 20e-9 + 300e-9
+let tperiod = 2.2727e-6
+let tstart = 100e-9
+let tlatch = tstart + tperiod
+let tsample = tstart + 2 * tperiod
+let tvalid = tlatch + 300e-9
 let thold = tsample + 55e-9
 let tstop = thold + 5e-9
-let low = -1e-3
-let high = 1e-3
+let tsearch = tsample - 1e-9
+let tread = tsample - 2e-9
+
+* first step's ceiling
+* The lat driver's dead time is 10 to 40 ns over corners, so the first step holds the step through
+* 48 ns after the lat edge. The drivers do the same in every run, so later runs hold it only from
+* 1 ns before lat rises in the first step to 10 ns after.
+let count = 50
+let corners = vector(2 * count)
+let k = 0
+while k < count
+  let corners[2 * k] = tlatch - 2e-9 + k * 1e-9
+  let corners[2 * k + 1] = k % 2
+  let k = k + 1
+end
+
+* binary search
+* Six steps over +-0.5 mV give 0.016 mV. Every step starts from a fresh operating point in
+* auto-zero, so no decision carries into the next. A trip point outside the range leaves one end
+* of it untouched and is reported as 0.5 mV, a miss.
+save v(q) v(lat)
+let range = 0.5e-3
+let low = -range
+let high = range
 let bad = 0
+let tlatrise = -1
 let step = 0
-while step < 7
+while step < 6
+  alter @vceiling[pwl] = corners
   let middle = (low + high) / 2
   let half = middle / 2
   alter vdiffp dc = $&half
-  tran 2n $&tstop 0 1n
+  tran 50n $&tsearch 0
   let qs = -10
   let qv = -10
-  let qh = -10
   meas tran qv find v(q) at=$&tvalid
-  meas tran qs find v(q) at=$&tsample
-  meas tran qh find v(q) at=$&thold
-  if qs > top & qv > top & qh > top
+  meas tran qs find v(q) at=$&tread
+  if qs > top & qv > top
     let high = middle
   else
-    if qs < bottom & qv < bottom & qh < bottom & qs > -1 & qv > -1 & qh > -1
+    if qs < bottom & qv < bottom & qs > -1 & qv > -1
       let low = middle
     else
       let bad = bad + 1
-      echo "invalid q at step $&step: $&qv $&qs $&qh"
+      echo "invalid q at step $&step: $&qv $&qs"
+    end
+  end
+  if step = 0
+    meas tran tlatrise when v(lat)=$&vdd_now/2 rise=1 from=$&tlatch
+    if tlatrise < tlatch
+      echo "lat edge not found"
+      quit 1
+    end
+    let count = 12
+    let corners = vector(2 * count)
+    let k = 0
+    while k < count
+      let corners[2 * k] = tlatrise - 1e-9 + k * 1e-9
+      let corners[2 * k + 1] = k % 2
+      let k = k + 1
     end
   end
   destroy all
   let step = step + 1
 end
 let trip = (low + high) / 2
+if low = -range | high = range
+  echo "trip point outside +-0.5 mV"
+  let trip = range
+end
+
+* second run's ceiling
+* The first lat edge gets the search's window. The second, where decision time and kickback are
+* measured, gets one that also covers trk off.
+let lead = floor((tlatrise - tlatch) / 1e-9) + 1
+let count2 = count + lead
+let corners2 = vector(2 * (count + count2))
+let k = 0
+while k < count
+  let corners2[2 * k] = corners[2 * k]
+  let corners2[2 * k + 1] = k % 2
+  let k = k + 1
+end
+while k < count + count2
+  let corners2[2 * k] = tlatch + 4 * tperiod - 2e-9 + (k - count) * 1e-9
+  let corners2[2 * k + 1] = k % 2
+  let k = k + 1
+end
 
 * decision time, supply current and kickback at 1 mV overdrive
 save v(q) v(lat) i(vdd) v(inp) v(srcp)
+alter @vceiling[pwl] = corners2
 let half = (trip - 1e-3) / 2
 alter vdiffp dc = $&half
-let tstop2 = tsample + tstop
-tran 2n $&tstop2 0 1n
-let tlat = tsample + 3 * tperiod
-let tend = tsample + tsample
+let tstop2 = tstop + 4 * tperiod
+tran 50n $&tstop2 0
+let tlat2 = tlatch + 4 * tperiod
+let tcycle = tsample + 2 * tperiod
+let tend = tsample + 4 * tperiod
+let qfirst = 10
+let qheld = 10
+let tlatrise = -1
 let tdec = -1
 let qfinal = -1
+let qlast = -1
 let iavg = 1
 let kickpeak = -1
-meas tran tlatrise when v(lat)=$&vdd_now/2 rise=1 from=$&tlat
-meas tran tdec when v(q)=$&top rise=1 from=$&tlat
+meas tran qfirst find v(q) at=$&tsample
+meas tran qheld find v(q) at=$&thold
+meas tran tlatrise when v(lat)=$&vdd_now/2 rise=1 from=$&tlat2
+meas tran tdec when v(q)=$&top rise=1 from=$&tlat2
 meas tran qfinal find v(q) at=$&tend
+let tlast = tend + 55e-9
+meas tran qlast find v(q) at=$&tlast
 meas tran iavg avg i(vdd) from=$&tsample to=$&tend
 
 * The window opens 200 ns after trk rises. The charge sharing right at trk on scales with the input
 * and settles through the 20 kOhm source long before the output is used.
 let kick = abs(v(inp) - v(srcp))
-let kickstart = tsample + 2 * tperiod + 220e-9
+let kickstart = tcycle + 200e-9
 meas tran kickpeak max kick from=$&kickstart to=$&tend
 
-if bad = 0 & tdec > 0 & qfinal > top & iavg < 0 & kickpeak >= 0
+if bad = 0 & qfirst < bottom & qfirst > -1 & qheld < bottom & qheld > -1 & tlatrise > 0 & tdec > 0 & qfinal > top & qlast > top & iavg < 0 & kickpeak >= 0
   let offset_mv = abs(trip) * 1e3
   let decision_ns = (tdec - tlatrise) * 1e9
   let supply_ua = -iavg * 1e6
@@ -150,7 +224,7 @@ if bad = 0 & tdec > 0 & qfinal > top & iavg < 0 & kickpeak >= 0
   echo "offset_mv = $&offset_mv"
   rusage time totalcputime
 else
-  echo "comparator bench failed: bad=$&bad tdec=$&tdec qfinal=$&qfinal"
+  echo "comparator bench failed: bad=$&bad qfirst=$&qfirst qheld=$&qheld tdec=$&tdec qfinal=$&qfinal qlast=$&qlast"
   quit 1
 end
 .endc

@@ -1,7 +1,8 @@
 """Codes, code error and supply power of a converter run.
 
-Called with no argument after the DC conversion deck (SIGNOFF_VIN gives the input), or with 'typ'
-after the back-to-back deck, whose inputs are fixed.
+Called with no argument after the DC conversion deck (SIGNOFF_VIN gives the input), with 'small'
+after the small-input deck (a full-scale conversion of the opposite sign, then SIGNOFF_VIN), or with
+'typ' after the back-to-back deck, whose inputs are fixed.
 """
 import os
 import sys
@@ -32,6 +33,17 @@ def dc(supply):
     print(f"code_error_lsb = {measure.code_error(found[-1][1], vin):.3f}")
 
 
+def small(supply):
+    vin = float(os.environ["SIGNOFF_VIN"])
+    table, decisions, found = load("small_inputs.txt", supply)
+    if len(found) != 2:
+        raise measure.MeasureError(f"{len(found)} words in the run, two expected")
+    print(f"decisions = {decisions}")
+    print(f"full_scale_code = {found[0][1]}")
+    print(f"code = {found[1][1]}")
+    print(f"code_error_lsb = {measure.code_error(found[1][1], vin):.3f}")
+
+
 def back_to_back(supply):
     table, decisions, found = load("conversion_typ.txt", supply)
     if len(found) != len(BACK_TO_BACK):
@@ -53,7 +65,10 @@ def back_to_back(supply):
 def main():
     try:
         supply = float(os.environ["SIGNOFF_DVDD"])
-        (back_to_back if sys.argv[1:] == ["typ"] else dc)(supply)
+        modes = {(): dc, ("typ",): back_to_back, ("small",): small}
+        if tuple(sys.argv[1:]) not in modes:
+            sys.exit(f"conversion: unknown mode {' '.join(sys.argv[1:])}")
+        modes[tuple(sys.argv[1:])](supply)
     except KeyError as error:
         sys.exit(f"conversion: {error} is not set")
     except measure.MeasureError as error:

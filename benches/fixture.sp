@@ -16,3 +16,10 @@ Ccm vcm 0 100p
 Vclk clk_src 0 pulse(0 {dvdd} 0 200p 200p {period/2 - 200p} {period})
 Rclk clk_src clk 1k
 Cclk clk 0 20f
+
+* simulator step marks
+* This source drives nothing. Its corners are breakpoints that restart ngspice's time step short
+* just before and through the phase drivers' turn-on, 20 ns after each rising clock edge. Entering
+* the turn-on with a long step, ngspice stopped with a time step too small in 2 of 42 runs.
+Vmark mark 0 pwl(0 0 14n 0 15n 1 17n 1 18n 0 20n 0 21n 1 23n 1 24n 0 {period} 0) r=0
+Rmark mark 0 1meg

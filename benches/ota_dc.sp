@@ -40,6 +40,33 @@ rmin minr min 10k
 cmlp mop vcm 1p
 cmln mon vcm 1p
 
+* wire loads of xmain
+cw_main_tail xmain.tail 0 3f
+cw_main_foldp xmain.foldp 0 3f
+cw_main_foldn xmain.foldn 0 3f
+cw_main_topp xmain.topp 0 2f
+cw_main_topn xmain.topn 0 2f
+cw_main_gcp xmain.gcp 0 1f
+cw_main_gcn xmain.gcn 0 1f
+cw_main_fref xmain.fref 0 1f
+cw_main_rs1 xmain.rs1 0 1f
+cw_main_rs2 xmain.rs2 0 1f
+cw_main_bmp xmain.bmp 0 1f
+cw_main_bnp xmain.bnp 0 1f
+cw_main_btp xmain.btp 0 1f
+cw_main_bdp xmain.bdp 0 1f
+cw_main_bmn xmain.bmn 0 1f
+cw_main_bnn xmain.bnn 0 1f
+cw_main_btn xmain.btn 0 1f
+cw_main_bdn xmain.bdn 0 1f
+cw_main_cmg xmain.cmg 0 4f
+cw_main_ta_p xmain.ta_p 0 1f
+cw_main_ta_n xmain.ta_n 0 1f
+cw_main_ba xmain.ba 0 1f
+cw_main_tb_p xmain.tb_p 0 1f
+cw_main_tb_n xmain.tb_n 0 1f
+cw_main_bb xmain.bb 0 1f
+
 * hold OTA, same loop
 xhold vddh 0 hip hin hop hon vcm vbp vbpc vbn vbnc cm1 cm1b cm2 cm2b ota_hold
 eherr herr 0 vol='10*(v(hop)-v(hon)-v(target))'
@@ -58,6 +85,33 @@ vgip gip vcmi dc 0 ac 0.5
 vgin gin vcmi dc 0 ac -0.5
 vgop gop vcm 0
 vgon gon vcm 0
+
+* wire loads of xgm
+cw_gm_tail xgm.tail 0 3f
+cw_gm_foldp xgm.foldp 0 3f
+cw_gm_foldn xgm.foldn 0 3f
+cw_gm_topp xgm.topp 0 2f
+cw_gm_topn xgm.topn 0 2f
+cw_gm_gcp xgm.gcp 0 1f
+cw_gm_gcn xgm.gcn 0 1f
+cw_gm_fref xgm.fref 0 1f
+cw_gm_rs1 xgm.rs1 0 1f
+cw_gm_rs2 xgm.rs2 0 1f
+cw_gm_bmp xgm.bmp 0 1f
+cw_gm_bnp xgm.bnp 0 1f
+cw_gm_btp xgm.btp 0 1f
+cw_gm_bdp xgm.bdp 0 1f
+cw_gm_bmn xgm.bmn 0 1f
+cw_gm_bnn xgm.bnn 0 1f
+cw_gm_btn xgm.btn 0 1f
+cw_gm_bdn xgm.bdn 0 1f
+cw_gm_cmg xgm.cmg 0 4f
+cw_gm_ta_p xgm.ta_p 0 1f
+cw_gm_ta_n xgm.ta_n 0 1f
+cw_gm_ba xgm.ba 0 1f
+cw_gm_tb_p xgm.tb_p 0 1f
+cw_gm_tb_n xgm.tb_n 0 1f
+cw_gm_bb xgm.bb 0 1f
 
 * DC operating point of the CMFB lines
 * The SC-CMFB has no DC path to cmg, so a servo sets it through 1 Gohm. The gain of 100 keeps the

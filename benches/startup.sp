@@ -1,6 +1,8 @@
 startup
 * Supply ramp to the corner's level in 10 us with the clock and bench current applied; reset is
-* released 3 us after the ramp ends.
+* released 3 us after the ramp ends. The run stops at 50 us, so both output common modes must
+* settle and then hold for the last 15 us or more. A slower start-up reads as a failure, never as
+* a figure.
 .include cells/jalcyc.sp
 .include benches/fixture.sp
 
@@ -30,7 +32,7 @@ Cvalid valid 0 10f
 .control
 set num_threads=1
 save v(vdda) v(clk) v(xdut.outp) v(xdut.outn) v(xdut.hop) v(xdut.hon) v(vcm)
-tran 10n 150u 0 20n uic
+tran 10n 50u 0 50n uic
 set wr_vecnames
 set wr_singlescale
 wrdata startup.txt v(vdda) v(clk) v(xdut.outp) v(xdut.outn) v(xdut.hop) v(xdut.hon) v(vcm)

@@ -9,7 +9,7 @@ from model import measure  # noqa: E402
 def main():
     try:
         table = measure.read_table(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "startup.txt"))
-        settle, last = measure.settle_time(table, float(os.environ["SIGNOFF_VDD"]))
+        settle, last = measure.settle_time(table, float(os.environ["SIGNOFF_VDD"]), hold=15e-6)
     except KeyError as error:
         sys.exit(f"startup: {error} is not set")
     except measure.MeasureError as error:

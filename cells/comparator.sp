@@ -13,12 +13,16 @@ XVNN ln azl vcm vssa sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u p
 XVNP ln azlb vcm vdda sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ matches XVPP
 
 * input capacitors
-XCP1 gp lp cap_cmim w=5.8u l=5.8u $ three 0.05 pF units, 0.15 pF sets the charge injection error against the input load
-XCP2 gp lp cap_cmim w=5.8u l=5.8u $ unit 2 of XCP1
-XCP3 gp lp cap_cmim w=5.8u l=5.8u $ unit 3 of XCP1
-XCN1 gn ln cap_cmim w=5.8u l=5.8u $ matches XCP1
-XCN2 gn ln cap_cmim w=5.8u l=5.8u $ unit 2 of XCN1
-XCN3 gn ln cap_cmim w=5.8u l=5.8u $ unit 3 of XCN1
+* In track each capacitor is in series with the preamp gate (about 70 fF), so going from 0.15 to
+* 0.6 pF raises the load on the main OTA only from about 38 to 46 fF a side.
+XCP1 gp lp cap_cmim w=10u l=10u $ four 0.15 pF units, 90% of the input reaches the gate and switch charge is spread over 0.6 pF
+XCP2 gp lp cap_cmim w=10u l=10u $ unit 2 of XCP1
+XCP3 gp lp cap_cmim w=10u l=10u $ unit 3 of XCP1
+XCP4 gp lp cap_cmim w=10u l=10u $ unit 4 of XCP1
+XCN1 gn ln cap_cmim w=10u l=10u $ matches XCP1
+XCN2 gn ln cap_cmim w=10u l=10u $ unit 2 of XCN1
+XCN3 gn ln cap_cmim w=10u l=10u $ unit 3 of XCN1
+XCN4 gn ln cap_cmim w=10u l=10u $ unit 4 of XCN1
 
 * auto-zero feedback
 XAPN gp az outn vssa sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ small for charge mismatch, the compensation caps keep the loop stable with its resistance
@@ -27,20 +31,25 @@ XANN gn az outp vssa sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd
 XANP gn azb outp vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ matches XAPP
 
 * auto-zero loop compensation
-* The caps load the preamp outputs only while az is high. They slow the loop below the pole of the
-* feedback switch and the gate node, and are off during track so the preamp keeps its speed.
-XKPN outp az kp vssa sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ only needs to settle 1 pF within the auto-zero phase
+* The switched caps load the preamp outputs only while az is high. With the fixed caps they slow the
+* loop below the pole of the feedback switch and the gate node.
+XKPN outp az kp vssa sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ only needs to settle 0.5 pF within the auto-zero phase
 XKPP outp azb kp vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XKPN
 XKNN outn az kn vssa sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XKPN
 XKNP outn azb kn vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XKPP
-XCKP1 kp vssa cap_cmim w=12.8u l=12.8u $ four 0.25 pF units put the loop crossover below the switch pole at ss_cold
+XCKP1 kp vssa cap_cmim w=12.8u l=12.8u $ two 0.25 pF units, with the fixed caps 0.9 pF in auto-zero
 XCKP2 kp vssa cap_cmim w=12.8u l=12.8u $ unit 2 of XCKP1
-XCKP3 kp vssa cap_cmim w=12.8u l=12.8u $ unit 3 of XCKP1
-XCKP4 kp vssa cap_cmim w=12.8u l=12.8u $ unit 4 of XCKP1
 XCKN1 kn vssa cap_cmim w=12.8u l=12.8u $ matches XCKP1
 XCKN2 kn vssa cap_cmim w=12.8u l=12.8u $ unit 2 of XCKN1
-XCKN3 kn vssa cap_cmim w=12.8u l=12.8u $ unit 3 of XCKN1
-XCKN4 kn vssa cap_cmim w=12.8u l=12.8u $ unit 4 of XCKN1
+
+* preamp common-mode compensation
+* The preamp's common-mode loop has its second pole at ncm, near 3 MHz. With only the latch on its
+* outputs it crossed over at 15 MHz and oscillated in track, 0.4 V peak to peak at tt and ff_hot.
+* These caps stay on the outputs in every phase.
+XCOP1 outp vssa cap_cmim w=11.5u l=11.5u $ two 0.2 pF units, 55 to 60 degrees of common-mode margin in track
+XCOP2 outp vssa cap_cmim w=11.5u l=11.5u $ unit 2 of XCOP1
+XCON1 outn vssa cap_cmim w=11.5u l=11.5u $ matches XCOP1
+XCON2 outn vssa cap_cmim w=11.5u l=11.5u $ unit 2 of XCON1
 
 * late copy of az for the reference switches
 * The reference switches must open after the feedback switches, so the input capacitors keep the

@@ -100,30 +100,6 @@ XRBNN tb_n cm1 vcm vssa sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=
 XRBNP tb_n cm1b vcm vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as XRAPP
 XRBG bb cm1 vbn vssa sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as XSAG
 
-* wire loads
-cw_tail tail vssa 3f
-cw_foldp foldp vssa 3f
-cw_foldn foldn vssa 3f
-cw_topp topp vssa 2f
-cw_topn topn vssa 2f
-cw_gcp gcp vssa 1f
-cw_gcn gcn vssa 1f
-cw_fref fref vssa 1f
-cw_rs1 rs1 vssa 1f
-cw_rs2 rs2 vssa 1f
-cw_bmp bmp vssa 1f
-cw_bnp bnp vssa 1f
-cw_btp btp vssa 1f
-cw_bdp bdp vssa 1f
-cw_bmn bmn vssa 1f
-cw_bnn bnn vssa 1f
-cw_btn btn vssa 1f
-cw_bdn bdn vssa 1f
-cw_cmg cmg vssa 4f
-cw_ta_p ta_p vssa 1f
-cw_ta_n ta_n vssa 1f
-cw_ba ba vssa 1f
-cw_tb_p tb_p vssa 1f
-cw_tb_n tb_n vssa 1f
-cw_bb bb vssa 1f
+* Estimated wire loads sit in the benches that keep this cell on the schematic, on its
+* flattened nets, because LVS of the drawn residue stage fails on ideal capacitors.
 .ends

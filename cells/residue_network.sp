@@ -98,20 +98,6 @@ XSB4PPp b4p_p vrefp b4pp b4pp_b vdda vssa tgate
 XSB4PNp b4p_p vrefn b4pn b4pn_b vdda vssa tgate
 XSB4PZp b4p_p vcm b4pz b4pz_b vdda vssa tgate
 
-* side p: wiring
-Cw_xp x_p vssa 10f
-Cw_t1p t1_p vssa 5f
-Cw_t4p t4_p vssa 5f
-Cw_tpp tp_p vssa 5f
-Cw_r2p r2_p vssa 5f
-Cw_r4p r4_p vssa 5f
-Cw_b1p b1_p vssa 20f
-Cw_b2p b2_p vssa 20f
-Cw_b4p b4_p vssa 20f
-Cw_bpp bp_p vssa 20f
-Cw_b2pp b2p_p vssa 20f
-Cw_b4pp b4p_p vssa 20f
-
 * side n: C1, C2, C4 and C_me
 XC1n_1 t1_n b1_n cap_cmim w=12.8u l=12.8u
 XC1n_2 t1_n b1_n cap_cmim w=12.8u l=12.8u
@@ -200,18 +186,4 @@ XSB4PIn b4p_n vinn bin bin_b vdda vssa tgate
 XSB4PPn b4p_n vrefn b4pp b4pp_b vdda vssa tgate
 XSB4PNn b4p_n vrefp b4pn b4pn_b vdda vssa tgate
 XSB4PZn b4p_n vcm b4pz b4pz_b vdda vssa tgate
-
-* side n: wiring
-Cw_xn x_n vssa 10f
-Cw_t1n t1_n vssa 5f
-Cw_t4n t4_n vssa 5f
-Cw_tpn tp_n vssa 5f
-Cw_r2n r2_n vssa 5f
-Cw_r4n r4_n vssa 5f
-Cw_b1n b1_n vssa 20f
-Cw_b2n b2_n vssa 20f
-Cw_b4n b4_n vssa 20f
-Cw_bpn bp_n vssa 20f
-Cw_b2pn b2p_n vssa 20f
-Cw_b4pn b4p_n vssa 20f
 .ends residue_network

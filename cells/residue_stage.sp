@@ -13,10 +13,4 @@ XNET vdda vssa gp gn outp outn hop hon vinp vinn vrefp vrefn vcm vcmi
 + t4x t4z bin bin_b b4p b4p_b b4n b4n_b b4z b4z_b
 + tpg tpz bph bph_b bpo bpo_b bpz bpz_b
 + rg rz b2po b2po_b b2pz b2pz_b b4pp b4pp_b b4pn b4pn_b b4pz b4pz_b gz oz oz_b residue_network
-
-* wiring
-Cw_gp gp vssa 10f
-Cw_gn gn vssa 10f
-Cw_outp outp vssa 30f
-Cw_outn outn vssa 30f
 .ends residue_stage

@@ -92,3 +92,85 @@ not built yet, the finding's key in ``signoff/pending`` says what is missing.
      - All residue cycles in one run, residue_error held in the models configuration only.
      - The timed CI run in the CPU time record (Run times). The timed extracted residue sample is
        pending until the layout exists (``layout``).
+
+Second round
+------------
+
+After the converter first ran on transistors, a second reading of the plan and of the project as
+built brought two cases, and a further review brought the findings below, each checked here by
+arithmetic or by a rerun. Finding 11 replaces the fix of finding 6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 30 30 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 11
+     - serious
+     - Reference cycles away from V(k) = 0 fold the multiply-by-two gain error into the reference
+       step: a recharge to -0.998 V(k) gives -0.9 mV at 0.45 V, but reference cycles from
+       +-0.2 V report -0.5 mV, and the cycles from +-0.4 V that the bench used reported 0.05 of it.
+     - Both reference chains start from V(k) = 0, one with b = +1 and one with b = -1, and the
+       step is [V'(b = -1) - V'(b = +1)]/2, each less 2V(k). The bench now runs four chains: +0.45 V
+       and -0.45 V under test, then the two reference chains.
+     - ``tests/test_residue_post.py`` (the -0.998 recharge reads 0.9 mV, an offset keeps its sign,
+       both orders of unequal errors); ``residue_error`` at every corner with 40 samples.
+   * - 12
+     - serious
+     - No converter run needs an accurate decision. No ideal residue of the dc_codes inputs comes
+       within 0.1 V of zero, and a +-5 mV input held to 2 LSB cannot see a decision error under
+       1.46 mV.
+     - Conversions of +0.6 mV and -0.6 mV, each right after a full-scale conversion of the
+       opposite sign, held within 0.5 LSB at every corner, which holds only if the first decision
+       is right.
+     - ``small_input_codes``, a row of the project's own configuration (``small_inputs`` bench);
+       ``tests/test_conversion_post.py`` reads a wrong first decision as 1.114 LSB.
+   * - 13
+     - serious
+     - CI took 6012 s at landing on 8 cores, and a loaded run went past signoff's 30-minute limit
+       for the four back-to-back conversions.
+     - ngspice lowers trtol to 1 wherever XSPICE devices are present; the converter benches now
+       set it back to 15 (``xtrtol``), checked against trtol 1 at reltol 1e-4. The residue run is
+       36 periods, the conversion benches step at most 50 ns, start-up stops at 50 us, and the
+       comparator search confines its 1 ns step to the latch event. A cheaper phase driver was
+       tried and dropped (Shared dead time in the phase drivers).
+     - The timed CI run in Run times.
+   * - 14
+     - serious
+     - A reset test on the routed netlist needs a netlist that only the flow bench writes, so on a
+       clean clone it cannot run.
+     - The sequencer bench synthesises its own gate-level netlist.
+     - Pending (``sequencer``), with the sequencer bench.
+   * - 15
+     - moderate
+     - A comparator-offset fault barely moves the model's SNDR, and a slip in a drawn cell no longer
+       reaches a bench that simulates the extracted stage.
+     - Circuit faults sit in blocks that stay on the schematic. The loop fault lengthens the hold
+       OTA's cascodes, and the layout fault wires a C2 unit to C1's plate.
+     - ``tests/faults/hold_cascode_length.patch`` (``hold_phase_margin``) and
+       ``tests/faults/c2_unit_on_c1.patch`` (LVS of the stage). The model fault is pending
+       (``fault_circuit_model``).
+   * - 16
+     - moderate
+     - signoff's LVS fails on ideal elements, but the stage's cells held 53 wire-load capacitors,
+       and every bench that holds the stage simulates its extraction once the layout key lands.
+     - The residue network and the stage carry no wire loads. The main OTA's estimated loads moved
+       into the benches that keep it on the schematic (``loop_main``, ``ota_dc``).
+     - LVS of the stage in its own configuration.
+   * - 17
+     - moderate
+     - The comparator offset was 0.398 mV at ff_hot against 0.4 mV.
+     - The preamp's common-mode loop, found oscillating in track, is compensated, and the input
+       capacitors went from 0.15 to 0.6 pF a side (Comparator offset margin).
+     - ``comparator_offset`` at every corner with 40 samples.
+   * - 18
+     - minor
+     - The loop benches loaded both main outputs with 0.1 pF in every step, and every bench ran at
+       reltol 1e-3 with the effect checked on one tt sample.
+     - Each loop step holds the product's networks with each phase as in that step (Loop benches
+       loaded from an old switch table). The worst ff_hot residue sample was rerun at reltol 1e-4.
+     - ``loop_main`` and ``loop_hold``; the comparison in Run times.

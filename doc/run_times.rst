@@ -1,39 +1,67 @@
 Run times
 =========
 
-The machine's development sessions run a faster build of ngspice 45 than CI does. The stock build
-that CI runs took 4 to 5 times as long for the same deck (a residue run at tt: 67 s against more
-than 300 s), so the benches were cut down before the first CI run: the simulator runs at
-reltol=1e-3 (set in signoff/jalcyc.toml), the conversion bench simulates one conversion, the
-comparator's search covers +-1 mV in seven steps, and the residue deck's time step may grow to
-50 ns. The comparator deck alone keeps reltol=1e-4, because at 1e-3 one of 120 samples stopped with
-a time step too small while its latch sat near metastability. On one residue sample at reltol=1e-3 the residue error moved by 5 uV (0.073 to 0.068 mV).
+CI runs ``bash .ci/run`` with the ngspice on PATH, the stock build, in a plain environment. Every
+figure below was measured that way on this 8-core machine, with ``/usr/bin/time`` or from
+signoff's report, and says how loaded the machine was, because CPU time under load runs up to
+twice the figure of the same run alone.
 
-CPU time of one run of each bench with the stock build, each measured once with ``time`` on this
-8-core machine while other runs were going, after those cuts:
+Where the time goes
+-------------------
 
-============== ===== ============= ============== =========================
-bench          runs  one run (s)   total (CPU min) budget
-============== ===== ============= ============== =========================
-conversion     15    264           66             5 CPU-minutes a conversion
-conversion_typ 1     about 1000    17             (four conversions)
-residue        120   187           374            1 CPU-minute a run
-comparator     120   94            188            1 CPU-minute a run
-startup        3     about 400     20
-loop_main      3     under 10      under 1
-loop_hold      3     under 10      under 1
-============== ===== ============= ============== =========================
+A converter bench spends nearly all of its time evaluating transistors: in one residue run at tt,
+277 of 309 s went to loading the matrix. The 40 phase drivers hold 440 of the run's 730 MOS, and
+with ideal stand-ins for them (a diagnostic only) the same run took 10,625 Newton iterations instead
+of 24,857. The cost is per period, so we cut time points per period and kept every device.
 
-The figures marked "about" are scaled from runs of the faster build by the measured ratio. The
-whole CI run of commit 48287ae with the faster build took 23 minutes of wall time and 175
-CPU-minutes (98 in residue runs, 52 in comparator runs, 16 in conversions). Scaled by the measured
-ratios of 3.6 to 4.1, a whole run with the stock build needs about 690 CPU-minutes, about 90 minutes
-on 8 cores, against CI's two hours and the plan's budget of 60 minutes. The whole run before the
-cuts (commit 9e4172b, faster build) took 40.5 minutes and 308 CPU-minutes, and the last CI run
-(commit 26d7679, faster build, comparator at reltol=1e-4) took 23.3 minutes and 177 CPU-minutes.
+ngspice lowers trtol from 7 to 1 in any deck that holds XSPICE devices (the bridges and the
+sequencer), which makes the truncation-error control seven times stricter there than in a plain
+deck. ``set xtrtol=N`` in the start-up file overrides it. One residue sample of the previous
+residue deck, 32 periods, at tt:
 
-A residue run is over its budget of one CPU-minute because it simulates 32 periods, not 20: eight
-periods of warm-up after the uic start were needed at ss_cold (without them two samples gave 0.34
-mV instead of 0.09 mV), and each chain restarts at P1 so that the reference cycle starts from a
-sampled level. On a machine with two cores the whole run would take about 5.5 hours, so the
-residue row's run length has to come down before CI can run there.
+========== ========== ============ ========= ================ =====================
+trtol      iterations time points  CPU (s)   error +/- (mV)   note
+========== ========== ============ ========= ================ =====================
+1          42,577     9,784        310       -0.023 / 0.070   two runs at once
+7          24,857     5,209        197       -0.046 / 0.076   two runs at once
+15         16,480     4,011        163       -0.041 / 0.064   machine loaded
+40         11,661     3,166        110       -0.045 / 0.067   machine loaded
+100        9,263      2,898        87        -0.040 / 0.071   machine loaded
+========== ========== ============ ========= ================ =====================
+
+At trtol 40 one ff_hot sample of the present deck read 0.846 mV instead of 0.560 mV, and two runs
+in 41 stopped with a time step too small, so 40 is not used. The converter benches run at 15
+(``[spice] init`` in both configurations). On the worst ff_hot sample of the residue row (sample
+32, schematic stage):
+
+================================ ==========
+settings                         error (mV)
+================================ ==========
+reltol 1e-4, trtol 1             0.5596
+reltol 1e-4, trtol 15            0.5620
+reltol 1e-3, trtol 15            0.5818
+reltol 1e-3, trtol 40            0.8458
+================================ ==========
+
+reltol 1e-3 and 1e-4 differ by 0.020 mV at trtol 15, under the 0.05 mV that would have moved the
+bench to 1e-4.
+
+At trtol 15 two runs in 42 still stopped with a time step too small, each 16 to 24 ns after a rising
+clock edge, where the phase drivers turn on: a long step had carried the drivers' output stages
+halfway through their transition. The bench fixture now holds a source that drives nothing and
+whose corners restart the time step short from 14 to 24 ns after each edge. Both failing runs then
+finished. The same marks settle the comparator's latch event, which comes at the same moment: the
+small-input run of +0.6 mV gave code 511 at trtol 7 without them and 512, the ideal code, at 15 with
+them.
+
+Other cuts: the residue deck runs 36 periods (four of warm-up and four chains of eight), the
+conversion and start-up decks step at most 50 ns instead of 20 ns, start-up stops at 50 us, and the
+comparator search confines its 1 ns step to the latch event (about 20 CPU-s a run instead of 94 to
+236). Simulating the residue stage from its extraction costs about a third more than from its
+schematic.
+
+Whole run
+---------
+
+The record of the whole CI run is given in the README, under Results, with its wall time and the
+figures it made.

@@ -101,9 +101,10 @@ def average_power(table, supply, start, stop, current="i(vdda)"):
     return supply * np.trapezoid(values, grid) / (stop - start)
 
 
-def settle_time(table, supply, window=10e-3):
+def settle_time(table, supply, window=10e-3, hold=0.0):
     """From the supply at 90% until both OTA output common modes stay within the window of vcm,
-    sampled 50 ns before each rising clock edge, away from switching."""
+    sampled 50 ns before each rising clock edge, away from switching. They must then stay there for
+    at least hold seconds before the run ends."""
     time = column(table, "time")
     supply_node = column(table, "v(vdda)")
     ready = rising_edges(time, supply_node, 0.9 * supply)
@@ -123,4 +124,29 @@ def settle_time(table, supply, window=10e-3):
     if len(outside) and outside[-1] == len(moments) - 1:
         raise MeasureError(f"an output common mode is still {worst[-1] * 1e3:.1f} mV from vcm at the end of the run")
     settled = moments[outside[-1] + 1] if len(outside) else moments[0]
+    if moments[-1] - settled < hold:
+        raise MeasureError(f"the output common modes held for only {(moments[-1] - settled) * 1e6:.1f} us before the run ended")
     return settled - ready[0], worst[-1]
+
+
+def residue_errors(time, residue, period, chains, first=8, lead=40e-9, chain_periods=8):
+    """Residue error of each chain under test, in V, from a run of back-to-back chains of P1 to P4
+    and S1 to S4, the first starting after first periods. chains gives the decision b of each
+    chain; the last two must be
+    the reference chains from V(k) = 0 with b = +1 and b = -1. V(k) is read at the end of P4 and
+    V(k+1) at the end of S4. The reference step is [V'(b = -1) - V'(b = +1)]/2, each taken less 2V(k),
+    so a gain error of the recharge cancels from it and shows in full in the chains under test."""
+    def levels(chain):
+        start = (first + chain * chain_periods) * period
+        moments = np.array([start + 4 * period, start + 8 * period]) - lead
+        if moments[-1] > time[-1]:
+            raise MeasureError(f"the run ends before chain {chain + 1} does")
+        return value_at(time, residue, moments)
+
+    if len(chains) < 3 or list(chains[-2:]) != [1, -1] or any(b not in (1, -1) for b in chains):
+        raise MeasureError("decisions must be +1 or -1 and end with the reference chains +1, -1")
+    steps = [levels(chain) for chain in range(len(chains))]
+    (start_up, end_up), (start_down, end_down) = steps[-2], steps[-1]
+    reference = ((end_down - 2 * start_down) - (end_up - 2 * start_up)) / 2
+    errors = [end - 2 * start + b * reference for (start, end), b in zip(steps[:-2], chains[:-2])]
+    return errors, reference, [start for start, _ in steps]

@@ -146,6 +146,13 @@ def test_settle_time_uses_the_worse_amplifier():
     assert settle == pytest.approx(62e-6 - 50e-9 - 9e-6, abs=1e-8)
 
 
+def test_settle_time_needs_the_hold():
+    table = startup_table(40.5e-6)
+    settle, _ = measure.settle_time(table, SUPPLY, hold=10e-6)
+    with pytest.raises(measure.MeasureError, match="held for only"):
+        measure.settle_time(table, SUPPLY, hold=table["time"][-1] - 30e-6)
+
+
 def test_settle_time_never_settled_fails():
     with pytest.raises(measure.MeasureError, match="still"):
         measure.settle_time(startup_table(20e-6, final_offset=0.02), SUPPLY)

@@ -26,3 +26,8 @@ Each note gives what was seen, its cause and the fix.
    preamp_miller
    comparator_offset
    comparator_bench
+   comparator_margin
+   layout_drc
+   gated_drivers
+   summing_wiring
+   loop_loads
