@@ -51,6 +51,16 @@ XSBHOp bhp_p outp hps hps_b vdda vssa tgate
 XSBHZp bhp_p vcm hpz hpz_b vdda vssa tgate
 XSBHHp bhp_p hop h2b h2b_b vdda vssa tgate
 
+* side p: leakage loads
+* At ff_hot an on switch leaks about 1 nA of gate tunnelling current, more as its channel voltage
+* falls, so it loads an OTA output like about 1.2 nS. The errors stored on C_me and C_he cancel only
+* if the output carries as many on switches when the error is stored as when it is used. These
+* tgates, both terminals on the output, add that load and nothing else: outp then has three on
+* switches in S1, S2 and S4, and hop two in every bit-cycle step.
+XLEAKO1p outp outp hpz hpz_b vdda vssa tgate
+XLEAKO2p outp outp h1b h1b_b vdda vssa tgate
+XLEAKHp hop hop h2b h2b_b vdda vssa tgate
+
 * side p: wiring
 Cw_xhp xh_p vssa 10f
 Cw_thpp thp_p vssa 5f
@@ -102,6 +112,11 @@ XSTHGn thp_n ghn h2t vssa nswitch
 XSBHOn bhp_n outn hps hps_b vdda vssa tgate
 XSBHZn bhp_n vcm hpz hpz_b vdda vssa tgate
 XSBHHn bhp_n hon h2b h2b_b vdda vssa tgate
+
+* side n: leakage loads, as on side p
+XLEAKO1n outn outn hpz hpz_b vdda vssa tgate
+XLEAKO2n outn outn h1b h1b_b vdda vssa tgate
+XLEAKHn hon hon h2b h2b_b vdda vssa tgate
 
 * side n: wiring
 Cw_xhn xh_n vssa 10f

@@ -31,3 +31,4 @@ Each note gives what was seen, its cause and the fix.
    gated_drivers
    summing_wiring
    loop_loads
+   residue_gain

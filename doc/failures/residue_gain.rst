@@ -1,0 +1,168 @@
+Residue gain short at ff_hot
+============================
+
+With the corrected residue bench (reference cycles from V(k) = 0), ff_hot failed the 0.5 mV row.
+error_pos was negative and error_neg positive in every sample, so the multiply-by-two was short:
+V(k+1) = (2 + e) V(k) - b g Vref with e near -1e-3, against about -1.4e-4 at tt. DC gain at ff_hot
+is 74.9 dB (main) and 76.6 dB (hold), so plain finite gain could not explain it.
+
+Runs
+----
+
+Every run below is one residue deck run straight in ngspice, one thread, from the deck and cells of
+ff_hot sample 32 of a signoff residue run, with more nodes saved:
+``ngspice -b run.sp`` with signoff's start-up file and ``set xtrtol=15``. "Nominal" swaps the
+kit's mismatch libraries for the plain ff ones. Unless a row says otherwise, the options are those
+of signoff/jalcyc.toml (reltol=1e-3, gear, xtrtol=15). Figures are in mV.
+
+=============================================================== ========= ========= ========
+run                                                             error_pos error_neg ref_step
+=============================================================== ========= ========= ========
+nominal                                                         -0.472    0.479     0.49980
+nominal, reltol=1e-4 and xtrtol=1                               -0.442    0.454     0.49981
+nominal, a quarter of the clock rate (period 9.09 us)           -0.416    0.402     0.49979
+nominal, tgate PMOS without junction area (diagnostic)          -0.469    0.471     0.49980
+nominal, tgate devices without gate current (diagnostic)        -0.280    0.287     0.49991
+sample 32, xtrtol=40 (the signoff run first reported)           -0.753    0.846     0.49989
+sample 32                                                       -0.553    0.582     0.50003
+sample 32, reltol=1e-4 and xtrtol=1                             -0.523    0.560     0.50004
+=============================================================== ========= ========= ========
+
+Sample 32 reads 0.846 mV only with xtrtol=40, the setting of the run that first reported it. The
+present setting (15) is within 0.03 mV of reltol=1e-4 with xtrtol=1 on both the nominal run and
+sample 32, so the rest of this note uses it. With it, the worst of the 40 ff_hot samples is sample
+22 at 0.717 mV, and sample 32 is 0.582 mV.
+
+Each step
+---------
+
+Figures of the +0.45 V chain, nominal, at the end of each step (40 ns before the edge):
+
+============================================== ========= ============ ==========
+quantity                                       full rate quarter rate with fix
+============================================== ========= ============ ==========
+hold output less V(k), S1                      -0.054    -0.052       -0.032
+hold output less V(k), S2                      -0.078    -0.077       -0.053
+hold OTA input, P4 (stored on C_he)            -0.114    -0.115       -0.135
+hold OTA input, S2                             -0.136    -0.136       -0.142
+C1 voltage change while it floats in S1        -0.031    0.043        -0.030
+C2 after S2, less the charge C1 and C4 gave    -0.058    0.009        -0.031
+C2 change from S2 to S3                        -0.034    -0.038       -0.032
+main OTA input, S1 (stored on C_me)            -0.118    -0.108       -0.153
+main OTA input, S2                             -0.127    -0.124       -0.148
+main OTA input, S4                             -0.143    -0.143       -0.152
+V(k+1)                                         400.131   399.575      400.261
+error_pos                                      -0.472    -0.416       -0.286
+============================================== ========= ============ ==========
+
+The charge that C2 is short of after S2 is the only item that the slower clock removes, and it is
+S2 settling (the output still moved 0.28 mV in the last quarter of S2). Nothing grows with the
+longer period except the drift of the floating C1, which loses about 0.025 mV a period (2.27 us)
+at 0.45 V and takes as much off V(k+1). That is the leakage share asked for by design review
+finding 9, half of its 0.05 mV allocation.
+
+What stands out is that the OTA inputs, which the CDS capacitors are meant to cancel, differ from
+step to step at the same output: the main OTA input is -0.118 mV in S1, where C_me stores it, and
+-0.143 mV in S4, where it is used, and the hold OTA input is -0.114 mV in P4, where C_he stores it,
+and -0.136 mV in S2. These differences are proportional to the output, so they are a gain error
+that CDS leaves in full.
+
+Cause
+-----
+
+The OTAs carry a DC load that changes with the switch state. An on tgate at ff, 1.32 V, 105 C
+draws about 0.3 nA at 0.55 V, from 0.8 nA at 0.30 V to 0.06 nA at 0.80 V (DC run of one
+6/0.13 um pair with both terminals at one voltage). Most of it is gate tunnelling of the NMOS,
+whose gate sits at 1.32 V over a 2.2 nm oxide; the rest is the PMOS gate and its well junctions.
+Around vcm that is a conductance of about 1.2 nS to an AC ground, against 0.1 nS at tt. The OTA
+supplies it through its input, so each on switch on an output adds an input error of about
+1.2 nS/gm times the output. An off switch draws only its junction current, 0.19 nS a terminal,
+and removing all tgate PMOS junctions moved the error by 0.003 mV.
+
+The number of on switches on each output is not the same in the step that stores the error and the
+steps that use it:
+
+============ ==================================================== ==================
+output       on switches (before the fix)                         store, use
+============ ==================================================== ==================
+main, outp   S1: b2po; S2: b2o, hps; S4: b1o, bpo, h2b            S1 1; S2 2, S4 3
+hold, hop    P4, S3, S4: h2b; S1: h1b, bph; S2: h1b, b1h          S3, S4 1; S1, S2 2
+============ ==================================================== ==================
+
+Run without the tgates' gate current, the nominal error falls from 0.479 to 0.287 mV, the main OTA
+input is within 0.003 mV from S1 to S4 and the hold output shortfall in S2 falls from 0.078 to
+0.050 mV. Junction leakage, on the floating capacitors or on the outputs, is not the cause.
+
+Fix
+---
+
+The hold network gets three tgates a side whose two terminals are both on an OTA output, so they
+add an on switch's leakage and nothing else: on outp, one on ``hpz`` (P1, S1) and one on ``h1b``
+(P1, P3, S1, S2); on hop, one on ``h2b`` (P2, P4, S3, S4, R4). outp then has three on switches in
+S1, S2 and S4 and hop has two in every bit-cycle step. They add no bias current (their own leakage
+is a few pA at tt); the three bottom-plate drivers each drive two more tgates. The cell stays on
+the schematic. With the fix, ``signoff sim signoff/jalcyc.toml loop_hold loop_main --corner X``
+gives these least margins, in degrees:
+
+======================== ====== ======= ======
+margin                   tt     ss_cold ff_hot
+======================== ====== ======= ======
+main OTA, phase          91.0   95.9    90.1
+main OTA, common mode    90.8   92.9    89.5
+hold OTA, phase          87.3   88.4    87.0
+hold OTA, common mode    84.9   72.9    85.0
+======================== ====== ======= ======
+
+========================================================= ========= =========
+run, with the fix                                         error_pos error_neg
+========================================================= ========= =========
+nominal                                                   -0.286    0.305
+sample 32                                                 -0.364    0.376
+sample 32, reltol=1e-4 and xtrtol=1                       -0.332    0.347
+tt, nominal (before: -0.026 and 0.045)                    -0.028    0.046
+========================================================= ========= =========
+
+Eight samples at ff_hot, ``signoff sim signoff/jalcyc.toml residue --corner ff_hot --samples 8
+-j 1``, error_mv of each sample (before: the same samples from a signoff run of the unchanged
+cells with the same options):
+
+====== ======== ======== ========= =========
+sample before   after    after pos after neg
+====== ======== ======== ========= =========
+1      0.507    0.291    -0.154    0.291
+2      0.575    0.314    -0.191    0.314
+3      0.593    0.340    -0.079    0.340
+4      0.521    0.355    -0.355    0.299
+5      0.659    0.413    -0.211    0.413
+6      0.561    0.332    -0.270    0.332
+7      0.531    0.338    -0.338    0.248
+8      0.492    0.326    -0.326    0.249
+worst  0.659    0.413
+====== ======== ======== ========= =========
+
+The added instances shift the kit's mismatch draws of the devices netlisted after them, so a
+sample number before and after is the same seed but not quite the same draw.
+
+What is left
+------------
+
+Of the remaining 0.29 mV at nominal ff_hot, the largest items are in the residue network:
+
+- The main OTA error that C_me holds through sampling is stored in P2 with two on switches on outp
+  and read in P4 with three, so out at P4 differs from C1's charge by 0.07 to 0.1 mV at 0.45 V.
+  The bench takes V(k) from out at P4, so this counts in full; in a conversion only S4 of the bit
+  cycle feeds the next residue. A further leakage load on outp in P2 alone would need a residue
+  network phase (for example ``xz``), which the hold network does not have.
+- C2 loses 0.034 mV at +0.4 V (and gains 0.050 mV at -0.5 V) within 6 ns of the S3 edge, when t1x
+  and t4x open. The gate-current diagnostic leaves it unchanged, so it is top-plate charge
+  injection that depends on the output level.
+- The hold output is still 0.05 mV short in S2. Run with the fix and without gate current in the
+  hold OTA's input pair only (diagnostic), it is within 0.005 mV of V(k) and the nominal error is
+  -0.229 and 0.258 mV. The loss does not grow at the slower clock: it comes while the hold OTA
+  slews at the start of S1 and S2, when its booster output reaches ground, the fold node rises by
+  0.4 V and gh dips to 0.10 V, and the input gates leak onto the floating gh.
+  Halving the length of the hold OTA's input pair (0.5 to 0.25 um, same width) left the nominal
+  error at -0.289 and 0.307 mV, so the leak does not follow the channel area (the gate overlap,
+  which scales with width only, is the likely path), and the change was not kept. Keeping the
+  cascode on through the slew, so that the fold node cannot rise, is the next thing to try.
+- S2 settling leaves about 0.04 mV.
