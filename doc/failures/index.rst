@@ -32,3 +32,4 @@ Each note gives what was seen, its cause and the fix.
    summing_wiring
    loop_loads
    residue_gain
+   small_input_decision

@@ -69,7 +69,40 @@ right, after either residue.
 Results
 -------
 
-RESULTS
+The small-input runs after the fix used the work tree as it stood then, in which the residue stage
+is simulated from its extraction and the hold network had been changed for the residue gain. So
+that the latch is compared on one netlist, the same decks were also run with the old tail, cut at
+111.8 us.
+
+============================== ============ ============ ============ ============
+small-input deck, tt           -0.6 mV,     -0.6 mV,     +0.6 mV,     +0.6 mV,
+                               old tail     new tail     old tail     new tail
+============================== ============ ============ ============ ============
+V(1), end of P4                -0.6039 mV   -0.6034 mV   +0.5606 mV   +0.5613 mV
+first decision                 1, wrong     0            1            1
+code (ideal)                   not run      511 (510.9)  not run      512 (512.1)
+code error                                  0.114 LSB                 0.114 LSB
+============================== ============ ============ ============ ============
+
+The +0.6 mV case with the old tail decided right on this netlist, which fits a decision that is set
+by the solver and not by the input. The new runs took 8.5 minutes each, and the +0.6 mV run ran to
+the end this time.
+
+Comparator bench, worst of 40 samples, on the same netlist except the tail. The old-tail figures
+at ss_cold and ff_hot are those of the note Comparator offset margin.
+
+======================== ============= ============= ============= =============
+figure                   tt, old tail  tt, new tail  ss_cold, new  ff_hot, new
+======================== ============= ============= ============= =============
+offset, worst            0.211 mV      0.133 mV      0.227 mV      0.117 mV
+decision time            0.71-0.76 ns  3.68-4.10 ns  4.29-5.00 ns  3.98-4.38 ns
+supply current           1.76-2.38 uA  1.76-2.38 uA  1.22-1.70 uA  2.25-2.81 uA
+CPU time a run, mean     19.8 s        14.6 s
+======================== ============= ============= ============= =============
+
+The offset row was 0.258 mV at ss_cold and 0.211 mV at ff_hot with the old tail. The bench still
+cannot see the failure of this note; a case at the converter's reltol, without the step ceiling,
+would be needed for that.
 
 Commands
 --------
@@ -77,6 +110,7 @@ Commands
 The small-input runs were made with
 ``signoff sim signoff/jalcyc.toml small_inputs --corner tt -j 2 --out build/small_helper/small_fix``
 and the comparator rows with
-``signoff sim signoff/jalcyc.toml comparator --corner tt -j 2 --out build/small_helper/tt``. The
+``signoff sim signoff/jalcyc.toml comparator --corner tt -j 2 --out build/small_helper/tt`` (and
+``--corner ss_cold,ff_hot --out build/small_helper/corners``). The
 shortened converter decks and the comparator-alone decks are under ``build/small_helper`` and were
-run with ``SPICE_USERINIT_DIR=/work/scratch/init7 PDK=ihp-sg13g2 ngspice -b DECK``.
+run with ``ngspice -b DECK``, with signoff's start-up file and ``set xtrtol=7``.
