@@ -38,6 +38,13 @@ Wires that never switch: C_me from g to x, C2 top plate on x, C_he from gh to xh
 plate on xh, and 0.5 pF from gh to vssa. The last keeps switch charge from kicking the hold OTA
 while it has no feedback during a dead time.
 
+The hold network also holds three tgates a side whose two terminals are both on an OTA output:
+one on out driven by hpz and one by h1b, and one on hold driven by h2b. They carry no signal. At
+ff_hot an on switch leaks about 1 nA through its gate, so the number of on switches on an output
+is a DC load, and C_me and C_he cancel the OTA errors only if that load is the same when the error
+is stored as when it is used. With these tgates out carries three on switches in S1, S2 and S4,
+and hold two in every bit-cycle step.
+
 Phases
 ------
 

@@ -72,14 +72,17 @@ error of 0.585 LSB over 401 DC inputs.
 The project needs the sign-off command `signoff`, which judges every figure against the locked
 limits in signoff/jalcyc.limits.toml. Its last line is the verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that fails is on the pending list, signoff/pending. It also
-needs ngspice 45 (with d_cosim and `ngspice vlnggen`), Verilator, Icarus Verilog, the IHP SG13G2 kit
-under $PDK_ROOT, GNU make and Python 3 with the packages in requirements.txt.
+needs ngspice 45 (with d_cosim and `ngspice vlnggen`), Verilator, Icarus Verilog, KLayout with the
+kit's PCells (for the residue stage's layout), the IHP SG13G2 kit under $PDK_ROOT, GNU make, patch
+(for the planted faults) and Python 3 with the packages in requirements.txt.
 
 ## Use
 
 ```
 make convert VIN=0.2        # one transistor conversion of a DC input at tt, prints the code
-make check                  # short tests, walking-one deck, then signoff run, whole
+make layout                 # GDS of the residue stage in build/layout and its picture
+make check                  # short tests, walking-one deck, then signoff run on both configurations
+make crossings              # each block's shortest bench at the crossings, outside CI
 ```
 
 `make convert` takes about 1 to 5 minutes on one core, depending on the ngspice build. It prints the code, then exits non-zero because
@@ -94,6 +97,8 @@ minutes on 8 cores with the stock ngspice build (see Run times in the documentat
 | rtl/ | sequencer and its d_cosim wrapper |
 | benches/ | ngspice decks and their post-processing |
 | model/ | switch table, ideal-switch charge model, waveform measurements |
-| signoff/ | configuration, copied limits, pending list |
-| tests/ | short tests; tests/cases holds inputs written here |
+| layout/ | klayout.db script of the residue stage |
+| crossings/ | corners of the crossings and the script that runs them |
+| signoff/ | the converter's and the drawn stage's configurations, copied limits, pending list |
+| tests/ | short tests; tests/cases holds inputs written here, tests/faults the planted faults |
 | doc/ | architecture, design review, design failures, datasheet, run times |
