@@ -44,7 +44,7 @@ Cvalid valid 0 10f
 .control
 set num_threads=1
 save v(clk) v(valid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(xdut.q) v(xdut.xctrl.s_lat) v(xdut.outp) v(xdut.outn) v(xdut.hop) v(xdut.hon) i(vdda)
-tran 10n 102.5u 0 50n uic
+tran 10n 102.5u 0 20n uic
 set wr_vecnames
 set wr_singlescale
 wrdata conversion.txt v(clk) v(valid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(xdut.q) v(xdut.xctrl.s_lat) v(xdut.outp) v(xdut.outn) v(xdut.hop) v(xdut.hon) i(vdda)

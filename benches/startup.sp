@@ -32,7 +32,7 @@ Cvalid valid 0 10f
 .control
 set num_threads=1
 save v(vdda) v(clk) v(xdut.outp) v(xdut.outn) v(xdut.hop) v(xdut.hon) v(vcm)
-tran 10n 50u 0 50n uic
+tran 10n 50u 0 20n uic
 set wr_vecnames
 set wr_singlescale
 wrdata startup.txt v(vdda) v(clk) v(xdut.outp) v(xdut.outn) v(xdut.hop) v(xdut.hon) v(vcm)

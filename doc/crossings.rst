@@ -69,10 +69,18 @@ figures above are from the mended deck.
 
 The first startup runs stopped with "timestep too small" at node vrefp at ss_hot_low (18.2 us),
 ss_cold_bcs (20.5 us) and ff_hot_wcs (45.5 us). The same bench started up at ss_hot_low on the
-committed converter (commit 77188b3), and at all three on the work tree an hour later, while other
-cells of the converter were being edited in between. The cause was not found, so the failing runs
-probably caught files in the middle of an edit. The figures above come from the later runs. The
+committed converter (commit 77188b3), and at all three on the work tree an hour later. In between,
+the control block held for a while the gated phase drivers of the note "Shared dead time in the
+phase drivers", which stop ngspice with the same message, so the failing runs probably caught that
+version. The cause was not confirmed. The figures above come from the later runs. The
 worst output common-mode error at the end of a run was 7 mV, at ss_cold_bcs.
+
+Later changes
+-------------
+
+Two cells changed after these runs: the comparator's latch got a weak tail (note "Small-input
+decision") and the hold network got its leakage-balancing tgates (note "Residue gain short at
+ff_hot"). The comparator and loop figures above predate both, and the crossings were not run again.
 
 Not run
 -------

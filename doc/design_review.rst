@@ -136,7 +136,7 @@ arithmetic or by a rerun. Finding 11 replaces the fix of finding 6.
      - ngspice lowers trtol to 1 wherever XSPICE devices are present; the converter benches now
        set it back to 15 (``xtrtol``), checked against trtol 1 at reltol 1e-4, and the bench
        fixture restarts the step short through the drivers' turn-on. The residue run is 36
-       periods, the conversion benches step at most 50 ns, start-up stops at 50 us, and the
+       periods, start-up stops at 50 us, and the
        comparator search confines its 1 ns step to the latch event. A cheaper phase driver was
        tried and dropped (Shared dead time in the phase drivers).
      - The timed CI run in Run times.

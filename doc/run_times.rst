@@ -54,8 +54,10 @@ finished. The same marks settle the comparator's latch event, which comes at the
 small-input run of +0.6 mV gave code 511 at trtol 7 without them and 512, the ideal code, at 15 with
 them.
 
-Other cuts: the residue deck runs 36 periods (four of warm-up and four chains of eight), the
-conversion and start-up decks step at most 50 ns instead of 20 ns, start-up stops at 50 us, and the
+The conversion decks keep their 20 ns step ceiling: with 50 ns, four of 15 DC conversions of a
+clean-clone run stopped with a time step too small, at ss_cold and ff_hot, and all four finished
+with 20 ns. Other cuts: the residue deck runs 36 periods (four of warm-up and four chains of
+eight), start-up stops at 50 us, and the
 comparator search confines its 1 ns step to the latch event (about 20 CPU-s a run instead of 94 to
 236). Simulating the residue stage from its extraction costs about a third more than from its
 schematic.
