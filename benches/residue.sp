@@ -19,6 +19,25 @@ Ibias vdda ibias 1u
 .ic v(xstage.xnet.x_p)=0.306 v(xstage.xnet.x_n)=0.306 v(xhnet.xh_p)=0.306 v(xhnet.xh_n)=0.306
 .ic v(outp)=0.55 v(outn)=0.55
 
+* start-up step marks
+* This source drives nothing. Its corners every 20 ns hold the time step short while the bias
+* network starts, during the first 3 us. Without them, 11 of 120 runs of a whole sign-off run
+* stopped there with a time step too small, ten of them at ss_cold.
+Vwake wake 0 pwl(0n 0 20n 1 40n 0 60n 1 80n 0 100n 1 120n 0 140n 1 160n 0 180n 1 200n 0 220n 1
++ 240n 0 260n 1 280n 0 300n 1 320n 0 340n 1 360n 0 380n 1 400n 0 420n 1 440n 0 460n 1
++ 480n 0 500n 1 520n 0 540n 1 560n 0 580n 1 600n 0 620n 1 640n 0 660n 1 680n 0 700n 1
++ 720n 0 740n 1 760n 0 780n 1 800n 0 820n 1 840n 0 860n 1 880n 0 900n 1 920n 0 940n 1
++ 960n 0 980n 1 1000n 0 1020n 1 1040n 0 1060n 1 1080n 0 1100n 1 1120n 0 1140n 1 1160n 0 1180n 1
++ 1200n 0 1220n 1 1240n 0 1260n 1 1280n 0 1300n 1 1320n 0 1340n 1 1360n 0 1380n 1 1400n 0 1420n 1
++ 1440n 0 1460n 1 1480n 0 1500n 1 1520n 0 1540n 1 1560n 0 1580n 1 1600n 0 1620n 1 1640n 0 1660n 1
++ 1680n 0 1700n 1 1720n 0 1740n 1 1760n 0 1780n 1 1800n 0 1820n 1 1840n 0 1860n 1 1880n 0 1900n 1
++ 1920n 0 1940n 1 1960n 0 1980n 1 2000n 0 2020n 1 2040n 0 2060n 1 2080n 0 2100n 1 2120n 0 2140n 1
++ 2160n 0 2180n 1 2200n 0 2220n 1 2240n 0 2260n 1 2280n 0 2300n 1 2320n 0 2340n 1 2360n 0 2380n 1
++ 2400n 0 2420n 1 2440n 0 2460n 1 2480n 0 2500n 1 2520n 0 2540n 1 2560n 0 2580n 1 2600n 0 2620n 1
++ 2640n 0 2660n 1 2680n 0 2700n 1 2720n 0 2740n 1 2760n 0 2780n 1 2800n 0 2820n 1 2840n 0 2860n 1
++ 2880n 0 2900n 1 2920n 0 2940n 1 2960n 0 2980n 1 3000n 0)
+Rwake wake 0 1meg
+
 * chain timing
 * Each chain is eight periods, P1 to P4 and S1 to S4, and the first starts after the warm-up's P1
 * to P4. Reset falls 30 ns before a chain's first edge and rises half a period later. The input and

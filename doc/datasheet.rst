@@ -42,19 +42,20 @@ next conversion is unaffected.
 Characteristics
 ---------------
 
-Figures are from the schematic, from run E: the whole CI run on a clean clone of commit 26d7679
-(verdict SIGNOFF OPEN).
+Figures are from the schematic. Those marked E come from run E (the whole CI run on a clean clone
+of commit 26d7679), those marked F from run F, C from the comparator bench after the latch change, and the README's Results gives the source of each
+newer figure.
 
 ============================================== ========== ======== ======== ======== =====
 parameter                                      limit      tt       ss_cold  ff_hot   run
 ============================================== ========== ======== ======== ======== =====
 resolution                                     10 bits
 conversion rate (440 kHz clock, 44 periods)    10 kS/s
-code error, DC inputs from -0.45 to +0.45 V    2 LSB      0.5      0.7      0.5      E
-code error after a +0.6 V overrange            2 LSB      0.7                        E
-analog supply power at 10 kS/s                 40 uW      21.05                      E
-residue error, worst of 40 samples             0.5 mV     0.239    0.147    0.445    E
-comparator offset, worst of 40 samples         0.4 mV     0.180    0.227    0.398    E
+code error, DC inputs from -0.45 to +0.45 V    2 LSB      0.5      0.7      0.5      F
+code error after a +0.6 V overrange            2 LSB      0.7                        F
+analog supply power at 10 kS/s                 40 uW      21.10                      F
+residue error, worst of 40 samples             0.5 mV     0.212    0.165    0.563    F
+comparator offset, worst of 40 samples         0.4 mV     0.133    0.227    0.117    C
 main OTA phase margin                          60 deg     88.9     90.5     88.5     E
 hold OTA phase margin                          60 deg     89.1     90.7     88.8     E
 common-mode loop margin, least of both OTAs    45 deg     87.1     75.8     87.1     E

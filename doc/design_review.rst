@@ -84,8 +84,9 @@ not built yet, the finding's key in ``signoff/pending`` says what is missing.
      - serious
      - The residue error had no allocation, and C_me and C_he hold for three periods, not 4.5 us.
      - An allocation summing to 0.5 mV, and off switches with gates at the rail.
-     - The residue bench at ff_hot with 40 samples. The quarter-clock-rate run outside CI is
-       pending (``residue_slow_clock``).
+     - The residue bench at ff_hot with 40 samples. The quarter-clock-rate run, made once outside
+       CI, puts the leakage share at about 0.025 mV a period on the floating C1 (Residue gain short
+       at ff_hot).
    * - 10
      - moderate
      - CI time grows past the 120-minute limit once extracted residue runs and faults are added.

@@ -62,8 +62,25 @@ comparator search confines its 1 ns step to the latch event (about 20 CPU-s a ru
 236). Simulating the residue stage from its extraction costs about a third more than from its
 schematic.
 
+The residue deck starts from no operating point with the supply already up, and at trtol 15 the
+bias network's start-up, in the first period, stopped 11 of the 120 residue runs of run F (the README's
+record) with a time step too small, ten of them at ss_cold. Seven more ss_cold runs stopped later,
+70 to 230 ns after a clock edge. A second source of marks, every 20 ns for the first 3 us, was added
+to the residue deck after run F. The four samples that had stopped first (ss_cold 1, 4 and 5, tt 21)
+then ran to the end, with 0.048, 0.031, 0.084 and 0.070 mV, and so did three of the seven that had
+stopped later (ss_cold 9, 33 and 40: 0.138, 0.120 and 0.010 mV), although the marks end long before.
+No whole run was made with the marks.
+
 Whole run
 ---------
 
-The record of the whole CI run is given in the README, under Results, with its wall time and the
-figures it made.
+Run F is ``bash .ci/run`` on a clean clone of commit 4cae599 in a sibling folder, with an empty
+HOME, the stock ngspice and 8 cores. The residue stage's configuration ended SIGNOFF OPEN after
+about 4 minutes. The converter's configuration then took, per run, 268 s on average for a DC
+conversion, 1045 s for the four back-to-back conversions and 196 s for a residue run (wall time of
+each run with eight at once; for seven to twelve minutes of it, up to seven other runs of this
+page's checks shared the machine). After 64 minutes it had finished the conversions and 112 of the
+120 residue runs, with the start-up, small-input, loop, comparator and fault runs still to come,
+which projects the whole run to 80 to 90 minutes: within CI's two hours and near the 90-minute
+ceiling, but far over the 45-minute budget. The residue row, 120 runs of 36 periods, is most of it,
+and is where the next cut must come from. The run did not end before this page was written.
