@@ -79,8 +79,7 @@ HOME, the stock ngspice and 8 cores. The residue stage's configuration ended SIG
 about 4 minutes. The converter's configuration then took, per run, 268 s on average for a DC
 conversion, 1045 s for the four back-to-back conversions and 196 s for a residue run (wall time of
 each run with eight at once; for seven to twelve minutes of it, up to seven other runs of this
-page's checks shared the machine). After 64 minutes it had finished the conversions and 112 of the
-120 residue runs, with the start-up, small-input, loop, comparator and fault runs still to come,
-which projects the whole run to 80 to 90 minutes: within CI's two hours and near the 90-minute
-ceiling, but far over the 45-minute budget. The residue row, 120 runs of 36 periods, is most of it,
-and is where the next cut must come from. The run did not end before this page was written.
+page's checks shared the machine). The whole run ended with exit code 0 after 87 minutes, SIGNOFF OPEN on
+both configurations: within CI's two hours and under the 90-minute ceiling, but far over the
+45-minute budget. The residue row, 120 runs of 36 periods, is most of it, and is where the next cut
+must come from.
