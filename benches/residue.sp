@@ -19,6 +19,12 @@ Ibias vdda ibias 1u
 .ic v(xstage.xnet.x_p)=0.306 v(xstage.xnet.x_n)=0.306 v(xhnet.xh_p)=0.306 v(xhnet.xh_n)=0.306
 .ic v(outp)=0.55 v(outn)=0.55
 
+* charge tolerance
+* The floor of the charge that the step control weighs is raised from 1e-14 to 1e-12 C, which cut a
+* run's time points by 29% and its CPU time by 42%, and moved the worst ff_hot sample's error from
+* 0.563 to 0.573 mV (Run times).
+.option chgtol=1e-12
+
 * start-up step marks
 * This source drives nothing. Its corners every 20 ns hold the time step short while the bias
 * network starts, during the first 3 us. Without them, 11 of 120 runs of a whole sign-off run

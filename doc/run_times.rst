@@ -71,6 +71,54 @@ then ran to the end, with 0.048, 0.031, 0.084 and 0.070 mV, and so did three of 
 stopped later (ss_cold 9, 33 and 40: 0.138, 0.120 and 0.010 mV), although the marks end long before.
 No whole run was made with the marks.
 
+Charge tolerance
+----------------
+
+Most of the remaining time points of a residue run are spent on charges far smaller than anything
+the row measures: ngspice weighs each charge's truncation error against reltol times the larger of
+the charge and chgtol, whose default floor of 1e-14 C makes it follow the femtofarad device
+capacitances of 730 MOS. The residue deck sets ``.option chgtol=1e-12``. Runs of tt sample 1 and
+ff_hot sample 22 of run F's residue row, each straight in ngspice with signoff's start-up file and
+six runs at once on this machine (time points and CPU time of the tt run, error_mv of each):
+
+================================= ========== ========== ========= =========
+options added                     points     CPU (s)    tt 1      ff_hot 22
+================================= ========== ========== ========= =========
+none (run F's deck)               6,113      241        0.054     0.563 (F)
+chgtol 1e-13                      4,689      160        0.067
+chgtol 1e-13, vntol 1e-5          4,689      164        0.067     0.580
+chgtol 1e-12, vntol 1e-5          4,366      139        0.069
+chgtol 1e-12                                                      0.573
+chgtol 1e-12, reltol 2e-3         4,965      166        0.073     0.595
+method trap                       5,103      185        0.092
+chgtol 1e-13, vntol 1e-5, trap    4,464      147        0.065
+================================= ========== ========== ========= =========
+
+With the present deck (start-up marks added), ``signoff sim signoff/jalcyc.toml residue --corner tt
+--samples 2 -j 2`` gave 0.073 and 0.109 mV for tt samples 1 and 2, against 0.054 and 0.075 mV in run F.
+vntol changed nothing, so chgtol alone makes the cut. Replacing the drivers' MOS delay capacitors by
+40 fF (a diagnostic only) took 223 CPU-s, 8% less than run F's deck.
+
+On ff_hot sample 22, the row's worst, chgtol 1e-12 moved the error by 0.010 mV, well under the
+0.05 mV that would have moved the bench to reltol 1e-4.
+A tmax of 200 ns instead of 50 ns stopped the run with a time step too small in the first
+microsecond. The conversion, start-up and comparator decks keep the default.
+
+Stops at ss_cold
+----------------
+
+The ss_cold runs that stop with a time step too small long after start-up (70 to 230 ns after a
+clock edge, "trouble with node vrefp") do so whatever the step settings: of ss_cold samples 4 and 33,
+sample 4 stopped with chgtol 1e-13 and 1e-12 and finished with the default, and sample 33 stopped
+with 1e-12 and finished with 1e-13 and the default, so the step sequence only decides where a stop
+lands. In sample 4 with chgtol 1e-13 (stopped at 6.99 us, 167 ns after an edge) every node was saved:
+over the last five points the gate of the main OTA's NMOS cascode on the p side (``gcp``, the
+output of its gain-boost amplifier) fell from 0.45 to 0.02 V and came back to 0.22 V while the
+output slewed, and the fold node followed. The booster output reaching the rail during a slew is the
+stiff event that the solver cannot cross. It is the same behaviour that the hold amplifier shows at
+ff_hot (Residue gain short at ff_hot), and the fix belongs in the main OTA, which is drawn, so it
+is left for the next change of the drawn stage.
+
 Whole run
 ---------
 
