@@ -42,24 +42,25 @@ next conversion is unaffected.
 Characteristics
 ---------------
 
-Figures are from the schematic. Those marked E come from run E (the whole CI run on a clean clone
-of commit 26d7679), those marked F from run F, C from the comparator bench after the latch change, and the README's Results gives the source of each
-newer figure.
+Figures are from the schematic, all from run H (the whole CI run on a clean clone of commit
+52b7b82). The residue error counts the samples that gave a figure (32, 11 and 40 of 40), and the
+README's Results says why the others have none.
 
 ============================================== ========== ======== ======== ======== =====
 parameter                                      limit      tt       ss_cold  ff_hot   run
 ============================================== ========== ======== ======== ======== =====
 resolution                                     10 bits
 conversion rate (440 kHz clock, 44 periods)    10 kS/s
-code error, DC inputs from -0.45 to +0.45 V    2 LSB      0.5      0.7      0.5      F
-code error after a +0.6 V overrange            2 LSB      0.7                        F
-analog supply power at 10 kS/s                 40 uW      21.10                      F
-residue error, worst of 40 samples             0.5 mV     0.212    0.165    0.563    F
-comparator offset, worst of 40 samples         0.4 mV     0.133    0.227    0.117    C
-main OTA phase margin                          60 deg     88.9     90.5     88.5     E
-hold OTA phase margin                          60 deg     89.1     90.7     88.8     E
-common-mode loop margin, least of both OTAs    45 deg     87.1     75.8     87.1     E
-start-up after the supply reaches 90%          100 us     9.1      9.1      9.1      E
+code error, DC inputs from -0.45 to +0.45 V    2 LSB      0.5      0.7      0.5      H
+code error after a +0.6 V overrange            2 LSB      0.7                        H
+code error of +-0.6 mV after full scale        0.5 LSB    0.114    0.114    0.114    H
+analog supply power at 10 kS/s                 40 uW      21.10                      H
+residue error, worst of 40 samples             0.5 mV     0.207    0.202    0.575    H
+comparator offset, worst of 40 samples         0.4 mV     0.133    0.227    0.117    H
+main OTA phase margin                          60 deg     91.0     95.9     90.1     H
+hold OTA phase margin                          60 deg     87.3     88.4     87.0     H
+common-mode loop margin, least of both OTAs    45 deg     84.9     72.9     85.0     H
+start-up after the supply reaches 90%          100 us     9.1      9.1      9.1      H
 ============================================== ========== ======== ======== ======== =====
 
 The reference charge is drawn from the bench reference and is not part of the power figure.

@@ -102,7 +102,10 @@ vntol changed nothing, so chgtol alone makes the cut. Replacing the drivers' MOS
 On ff_hot sample 22, the row's worst, chgtol 1e-12 moved the error by 0.010 mV, well under the
 0.05 mV that would have moved the bench to reltol 1e-4.
 A tmax of 200 ns instead of 50 ns stopped the run with a time step too small in the first
-microsecond. The conversion, start-up and comparator decks keep the default.
+microsecond. The conversion, start-up and comparator decks keep the default for now: four DC
+conversions at ss_cold and ff_hot (the four that had stopped with a 50 ns step ceiling, on the cells of
+that time) took 11 to 16% less CPU time with chgtol 1e-12 and all finished, a small gain against a
+risk to rows that are met.
 
 Stops at ss_cold
 ----------------
@@ -131,3 +134,28 @@ page's checks shared the machine). The whole run ended with exit code 0 after 87
 both configurations: within CI's two hours and under the 90-minute ceiling, but far over the
 45-minute budget. The residue row, 120 runs of 36 periods, is most of it, and is where the next cut
 must come from.
+
+Run H is ``bash .ci/run`` on a clean clone of commit 52b7b82, the first with the residue deck's
+chgtol, in the same way, while two single-bench simulations of other work shared the machine
+throughout (ten runs on eight cores). It ended with exit code 0 after 68 minutes (4107 s), SIGNOFF
+OPEN on both configurations. The residue stage's configuration took about 4 minutes. Wall time of
+each run with eight at once:
+
+============== ===== ============ ==========
+bench          runs  average (s)  total (s)
+============== ===== ============ ==========
+residue        120   124          14,830
+conversion     15    363          5,451
+small_inputs   6     646          3,876
+comparator     120   19           2,277
+conversion_typ 1     1,398        1,398
+startup        3     147          441
+loop_main      3     93           279
+loop_hold      3     43           128
+============== ===== ============ ==========
+
+The conversions took 35% longer per run than in run F under the extra load, while a finished
+residue run took 147 s against 221 s. The 37 residue runs that stopped (Stops at ss_cold) took 70 s
+each, so with all of them finished the run would have taken about 6 minutes more. The whole run is
+under the 90-minute ceiling but still over the 45-minute budget. The stops, whose fix lies in the
+main OTA, come first, and the conversion decks, which now hold about a third of the time, next.

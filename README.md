@@ -44,8 +44,8 @@ the documentation, under Jalcyc switch table.
 
 ## Results
 
-The figures below come from one run, "run F": the whole `.ci/run` on a clean clone of commit
-4cae599, with the stock ngspice, as CI runs it (wall time under Run times in the documentation).
+Every figure below comes from one run, "run H": the whole `.ci/run` on a clean clone of commit
+52b7b82, with the stock ngspice, as CI runs it (wall time under Run times in the documentation).
 Figures marked "schematic" simulate the cells' schematics with the kit's models and junction areas;
 since the residue stage's wire loads left its cells for its layout, those benches carry no wire
 load on the stage. "Extracted" is the drawn residue stage from its layout, with its neighbours on
@@ -53,29 +53,23 @@ the schematic. Margin is against the limit.
 
 | row | limit | tt | ss_cold | ff_hot | least margin | source, run |
 |---|---|---|---|---|---|---|
-| dc_codes: code error, DC inputs -0.45, -0.1, 0, 0.2, 0.45 V | 2 LSB | 0.5 | 0.7 | 0.5 | 65% | schematic, F |
-| back_to_back_codes: +0.6 (code 1023), +0.45, -0.45, +0.45 V | 2 LSB | 0.7 | | | 65% | schematic, F |
-| power at 10 kS/s, drivers and bias current included | 40 uW (stretch 25) | 21.10 | | | 47% | schematic, F |
-| residue_error, worst of 40 samples, C2 = 1.01 C1 | 0.5 mV | 0.212 (39 of 40) | 0.165 (23 of 40) | 0.563 (22 of 40) | unmet | schematic, F |
-| stage_residue_error, drawn stage | 0.5 mV | 1.299 | 1.211 | 0.882 | unmet | extracted, F |
-| small_input_codes (own row): +-0.6 mV after full scale | 0.5 LSB | 0.114 | 0.114 | 0.114 | 77% | schematic, G |
-| comparator offset after auto-zero, worst of 40 samples | 0.4 mV | 0.133 | 0.227 | 0.117 | 43% | schematic, C |
-| main OTA phase / common-mode margin, least step | 60 / 45 deg | 91.0 / 90.8 | 95.9 / 92.9 | 90.1 / 89.5 | 50% / 99% | schematic, L |
-| hold OTA phase / common-mode margin, least step | 60 / 45 deg | 87.3 / 84.9 | 88.4 / 72.9 | 87.0 / 85.0 | 45% / 62% | schematic, L |
-| start-up to both output common modes within 10 mV | 100 us | 9.1 | 9.1 | 9.1 | 91% | schematic, X |
+| dc_codes: code error, DC inputs -0.45, -0.1, 0, 0.2, 0.45 V | 2 LSB | 0.5 | 0.7 | 0.5 | 65% | schematic, H |
+| back_to_back_codes: +0.6 (code 1023), +0.45, -0.45, +0.45 V | 2 LSB | 0.7 | | | 65% | schematic, H |
+| power at 10 kS/s, drivers and bias current included | 40 uW (stretch 25) | 21.10 | | | 47% | schematic, H |
+| residue_error, worst of 40 samples, C2 = 1.01 C1 | 0.5 mV | 0.207 (32 of 40) | 0.202 (11 of 40) | 0.575 (40 of 40) | unmet | schematic, H |
+| stage_residue_error, drawn stage | 0.5 mV | 1.279 | 1.284 | 0.910 | unmet | extracted, H |
+| small_input_codes (own row): +-0.6 mV after full scale | 0.5 LSB | 0.114 | 0.114 | 0.114 | 77% | schematic, H |
+| comparator offset after auto-zero, worst of 40 samples | 0.4 mV | 0.133 | 0.227 | 0.117 | 43% | schematic, H |
+| main OTA phase / common-mode margin, least step | 60 / 45 deg | 91.0 / 90.8 | 95.9 / 92.9 | 90.1 / 89.5 | 50% / 99% | schematic, H |
+| hold OTA phase / common-mode margin, least step | 60 / 45 deg | 87.3 / 84.9 | 88.4 / 72.9 | 87.0 / 85.0 | 45% / 62% | schematic, H |
+| start-up to both output common modes within 10 mV | 100 us | 9.1 | 9.1 | 9.1 | 91% | schematic, H |
 
-Run F is the whole `.ci/run` named above. In it, 18 of 120 residue runs stopped with a time step
-too small, 17 of them at ss_cold, so the residue row has no figure for those samples; "39 of 40"
-says how many samples gave a figure, and at ff_hot it counts those finished when this page was
-written. Start-up marks added to the residue deck after run F let the seven stopped samples that
-were rerun alone finish (Run times). The residue row is unmet at ff_hot (sample 22, 0.563 mV) and
-stands on the pending list. The others come from single-bench
-runs on the same cells, each recorded in its note: C, `signoff sim ... comparator -j 2` at each
-corner after the latch change (Small-input decision); L, `signoff sim ... loop_main` and
-`loop_hold` at each corner before the hold network's leakage tgates were added (Loop benches loaded
-from an old switch table); X, the crossings, whose start-up figure is the same 9.13 us at every
-crossing (Crossings); G, `signoff sim ... small_inputs` at tt after the latch change and, at
-ss_cold and ff_hot, with `signoff sim ... small_inputs --corner ss_cold,ff_hot -j 4` on the cells of commit 4cae599.
+In run H, 37 of the 120 residue runs stopped with a time step too small, 29 of them at ss_cold and
+8 at tt, so the residue row has no figure for those samples ("32 of 40" counts the samples that gave
+one). The stops come from the main OTA's gain-boost amplifier, whose output is driven to the rail
+while the OTA slews; the residue deck's looser charge tolerance, which halved its run time, made them
+more frequent (Run times). The residue row is unmet at ff_hot (sample 26, 0.575 mV) and stands on the
+pending list.
 
 The drawn stage passes DRC (the kit's KLayout deck) and LVS (254 devices, 66 ports), measures
 234.1 x 288.4 um and carries 9,989 fF of extracted wiring. Its extraction misses the stage's residue
