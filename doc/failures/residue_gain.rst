@@ -166,3 +166,79 @@ Of the remaining 0.29 mV at nominal ff_hot, the largest items are in the residue
   which scales with width only, is the likely path), and the change was not kept. Keeping the
   cascode on through the slew, so that the fold node cannot rise, is the next thing to try.
 - S2 settling leaves about 0.04 mV.
+
+Second round on the hold side
+-----------------------------
+
+With the fix above, ``signoff sim signoff/jalcyc.toml residue --corner ff_hot --samples 8 -j 2``
+gives 0.29 to 0.42 mV, and ff_hot sample 22 is still the worst of the 40 at 0.563 mV. We split each
+sample's error into an odd part, (error_pos - error_neg)/2, which is the gain error of the
+recharge, and an even part, (error_pos + error_neg)/2. The bench removes the reference step of the
+two chains from V(k) = 0 but not their common offset, so the even part is mostly the stage's own
+offset per cycle (the mean of the two zero chains' V(k+1) - 2 V(k)).
+
+====== ========= ========= ====== ====== ===========
+sample error_pos error_neg odd    even   zero chains
+====== ========= ========= ====== ====== ===========
+1      -0.158    0.291     -0.225 0.067  0.042
+2      -0.198    0.324     -0.261 0.063  0.027
+3      -0.093    0.342     -0.217 0.124  0.093
+4      -0.359    0.302     -0.331 -0.029 -0.056
+5      -0.210    0.416     -0.313 0.103  0.067
+6      -0.337    0.387     -0.362 0.025  -0.001
+7      -0.335    0.247     -0.291 -0.044 -0.067
+8      -0.324    0.245     -0.284 -0.040 -0.051
+22     -0.172    0.563     -0.368 0.195  0.159
+====== ========= ========= ====== ====== ===========
+
+Sample 22 has an ordinary gain error. It fails because the stage adds 0.16 mV of offset in every
+recharge, nearly twice as much as any other sample above.
+
+Every run below is the residue deck of ff_hot sample 1 of that signoff run with the seed set to 22
+and more nodes saved, run straight in ngspice with the signoff start-up file, so it gives the same
+0.563 mV as the signoff run. A change is added at the end of its subcircuit, so the other devices
+keep their mismatch draws. Figures are in mV.
+
+=============================================================== ========= ========= ====== =====
+run, ff_hot sample 22                                           error_pos error_neg odd    even
+=============================================================== ========= ========= ====== =====
+as signed off                                                   -0.172    0.563     -0.368 0.195
+hold OTA, one more PMOS source and NMOS sink unit a side (1 uA) -0.180    0.586     -0.383 0.203
+hold network, gh to vssa 1 pF instead of 0.5 pF                 -0.122    0.521     -0.321 0.199
+hold network, gh to vssa 1.5 pF                                 -0.130    0.519     -0.325 0.194
+hold OTA without mismatch (diagnostic)                          -0.147    0.566     -0.356 0.209
+=============================================================== ========= ========= ====== =====
+
+The extra source and sink units make the sinks (5.5 units) larger than the whole tail (5 units),
+so the fold node can no longer rise when the input pair steers the tail to one side. They do what
+was asked of them: the fold node peaks at 0.33 V instead of 0.62 V, and the booster output stays
+above 0.25 V through S2. The hold output at the end of S2 moves by 0.01 mV and the error grows by
+0.02 mV, so the fold node is not where the hold output loses its 0.05 mV.
+
+A larger capacitance from gh to vssa cuts the dip of gh during the slew from 0.20 to 0.13 V, and
+sample 22 gains 0.045 mV. The hold output at the end of S2 does not change, though, and the gain
+does not hold up over other samples. Run the same way from the decks of ff_hot samples 3 and 5,
+the error went from 0.342 to 0.378 mV and from 0.416 to 0.385 mV. Drawn in the cell, so the
+mismatch draws of the later devices shift, ``signoff sim signoff/jalcyc.toml residue --corner
+ff_hot --samples 8 -j 2`` gave 0.307, 0.383, 0.425, 0.334, 0.433, 0.336, 0.356 and 0.348 mV for
+samples 1 to 8, worse in the mean and in the worst sample. Neither change was kept.
+
+Without mismatch in the hold OTA, sample 22 keeps its 0.17 mV offset, so the offset does not come
+from the hold OTA. Its source is still to be found in the residue network, the main OTA or the
+drivers.
+
+What is left
+------------
+
+None of the hold-side changes takes sample 22 under 0.4 mV, and even a perfect hold output in S2
+(0.03 to 0.07 mV short at 0.45 V in sample 22) would leave it near 0.5 mV. The items that remain
+are in the residue network:
+
+- the stage offset of 0.16 mV in sample 22, which is the difference between it and the other
+  samples;
+- the main OTA error stored on C_me in P2 with two on switches on outp and read in P4 with three,
+  0.07 to 0.1 mV. The hold network cannot balance it, since every hold phase is in the same state
+  in P2 and P4. A tgate with both terminals on out driven by a phase asserted in P2 and not in P4,
+  S1, S2 or S4 would balance it, and no present phase fits, so it needs a new sequencer phase;
+- C2 top-plate injection at the S3 edge, about 0.03 mV;
+- S2 settling, about 0.04 mV.
