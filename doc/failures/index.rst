@@ -30,6 +30,7 @@ Each note gives what was seen, its cause and the fix.
    layout_drc
    gated_drivers
    summing_wiring
+   residue_wiring_split
    loop_loads
    residue_gain
    small_input_decision
