@@ -51,11 +51,16 @@ plots: cosim
 sim: cosim
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim_$(BENCH)
 
-# Every configuration in signoff/, the drawn residue stage's included; the GDS is built, never committed
+# Every configuration in signoff/, the drawn residue stage's included; the GDS is built, never committed.
+# The stage's configuration runs beside the converter's, since its DRC, LVS and extraction leave most
+# cores idle, and its report is printed after the converter's.
 signoff: cosim layout
+	mkdir -p build
 	status=0; \
-	$(SIGNOFF) run signoff/residue_stage.toml || status=1; \
+	$(SIGNOFF) run signoff/residue_stage.toml > build/residue_stage_signoff.log 2>&1 & stage=$$!; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \
+	wait $$stage || status=1; \
+	cat build/residue_stage_signoff.log; \
 	exit $$status
 
 # The CI check: short tests, then the whole sign-off run

@@ -89,6 +89,10 @@ cw_p1_bmn xmain_p1.bmn 0 1f
 cw_p1_bnn xmain_p1.bnn 0 1f
 cw_p1_btn xmain_p1.btn 0 1f
 cw_p1_bdn xmain_p1.bdn 0 1f
+cw_p1_lma xmain_p1.lma 0 1f
+cw_p1_lmb xmain_p1.lmb 0 1f
+cw_p1_limit xmain_p1.limit 0 2f
+cw_p1_lmid xmain_p1.lmid 0 1f
 cw_p1_cmg xmain_p1.cmg 0 4f
 cw_p1_ta_p xmain_p1.ta_p 0 1f
 cw_p1_ta_n xmain_p1.ta_n 0 1f
@@ -194,6 +198,10 @@ cw_p2_bmn xmain_p2.bmn 0 1f
 cw_p2_bnn xmain_p2.bnn 0 1f
 cw_p2_btn xmain_p2.btn 0 1f
 cw_p2_bdn xmain_p2.bdn 0 1f
+cw_p2_lma xmain_p2.lma 0 1f
+cw_p2_lmb xmain_p2.lmb 0 1f
+cw_p2_limit xmain_p2.limit 0 2f
+cw_p2_lmid xmain_p2.lmid 0 1f
 cw_p2_cmg xmain_p2.cmg 0 4f
 cw_p2_ta_p xmain_p2.ta_p 0 1f
 cw_p2_ta_n xmain_p2.ta_n 0 1f
@@ -303,6 +311,10 @@ cw_p3_bmn xmain_p3.bmn 0 1f
 cw_p3_bnn xmain_p3.bnn 0 1f
 cw_p3_btn xmain_p3.btn 0 1f
 cw_p3_bdn xmain_p3.bdn 0 1f
+cw_p3_lma xmain_p3.lma 0 1f
+cw_p3_lmb xmain_p3.lmb 0 1f
+cw_p3_limit xmain_p3.limit 0 2f
+cw_p3_lmid xmain_p3.lmid 0 1f
 cw_p3_cmg xmain_p3.cmg 0 4f
 cw_p3_ta_p xmain_p3.ta_p 0 1f
 cw_p3_ta_n xmain_p3.ta_n 0 1f
@@ -421,6 +433,10 @@ cw_s1_bmn xmain_s1.bmn 0 1f
 cw_s1_bnn xmain_s1.bnn 0 1f
 cw_s1_btn xmain_s1.btn 0 1f
 cw_s1_bdn xmain_s1.bdn 0 1f
+cw_s1_lma xmain_s1.lma 0 1f
+cw_s1_lmb xmain_s1.lmb 0 1f
+cw_s1_limit xmain_s1.limit 0 2f
+cw_s1_lmid xmain_s1.lmid 0 1f
 cw_s1_cmg xmain_s1.cmg 0 4f
 cw_s1_ta_p xmain_s1.ta_p 0 1f
 cw_s1_ta_n xmain_s1.ta_n 0 1f
@@ -532,6 +548,10 @@ cw_s2_bmn xmain_s2.bmn 0 1f
 cw_s2_bnn xmain_s2.bnn 0 1f
 cw_s2_btn xmain_s2.btn 0 1f
 cw_s2_bdn xmain_s2.bdn 0 1f
+cw_s2_lma xmain_s2.lma 0 1f
+cw_s2_lmb xmain_s2.lmb 0 1f
+cw_s2_limit xmain_s2.limit 0 2f
+cw_s2_lmid xmain_s2.lmid 0 1f
 cw_s2_cmg xmain_s2.cmg 0 4f
 cw_s2_ta_p xmain_s2.ta_p 0 1f
 cw_s2_ta_n xmain_s2.ta_n 0 1f
@@ -641,6 +661,10 @@ cw_s3_bmn xmain_s3.bmn 0 1f
 cw_s3_bnn xmain_s3.bnn 0 1f
 cw_s3_btn xmain_s3.btn 0 1f
 cw_s3_bdn xmain_s3.bdn 0 1f
+cw_s3_lma xmain_s3.lma 0 1f
+cw_s3_lmb xmain_s3.lmb 0 1f
+cw_s3_limit xmain_s3.limit 0 2f
+cw_s3_lmid xmain_s3.lmid 0 1f
 cw_s3_cmg xmain_s3.cmg 0 4f
 cw_s3_ta_p xmain_s3.ta_p 0 1f
 cw_s3_ta_n xmain_s3.ta_n 0 1f
@@ -757,6 +781,10 @@ cw_s4_bmn xmain_s4.bmn 0 1f
 cw_s4_bnn xmain_s4.bnn 0 1f
 cw_s4_btn xmain_s4.btn 0 1f
 cw_s4_bdn xmain_s4.bdn 0 1f
+cw_s4_lma xmain_s4.lma 0 1f
+cw_s4_lmb xmain_s4.lmb 0 1f
+cw_s4_limit xmain_s4.limit 0 2f
+cw_s4_lmid xmain_s4.lmid 0 1f
 cw_s4_cmg xmain_s4.cmg 0 4f
 cw_s4_ta_p xmain_s4.ta_p 0 1f
 cw_s4_ta_n xmain_s4.ta_n 0 1f

@@ -59,6 +59,10 @@ cw_main_bmn xmain.bmn 0 1f
 cw_main_bnn xmain.bnn 0 1f
 cw_main_btn xmain.btn 0 1f
 cw_main_bdn xmain.bdn 0 1f
+cw_main_lma xmain.lma 0 1f
+cw_main_lmb xmain.lmb 0 1f
+cw_main_limit xmain.limit 0 2f
+cw_main_lmid xmain.lmid 0 1f
 cw_main_cmg xmain.cmg 0 4f
 cw_main_ta_p xmain.ta_p 0 1f
 cw_main_ta_n xmain.ta_n 0 1f
@@ -105,6 +109,10 @@ cw_gm_bmn xgm.bmn 0 1f
 cw_gm_bnn xgm.bnn 0 1f
 cw_gm_btn xgm.btn 0 1f
 cw_gm_bdn xgm.bdn 0 1f
+cw_gm_lma xgm.lma 0 1f
+cw_gm_lmb xgm.lmb 0 1f
+cw_gm_limit xgm.limit 0 2f
+cw_gm_lmid xgm.lmid 0 1f
 cw_gm_cmg xgm.cmg 0 4f
 cw_gm_ta_p xgm.ta_p 0 1f
 cw_gm_ta_n xgm.ta_n 0 1f

@@ -25,6 +25,13 @@ Ibias vdda ibias 1u
 * 0.563 to 0.573 mV (Run times).
 .option chgtol=1e-12
 
+* node shunts
+* Every node gets 1e13 Ohm to ground, for the plates that float between switches that are off. Two
+* ss_cold samples that stopped with a time step too small finished with the shunts, though five of
+* samples 1 to 8 still stop. They leak 0.5 uV a period from a 0.25 pF plate at 0.5 V, and moved tt
+* sample 1 by 0.002 mV at no cost in time (Run times).
+.option rshunt=1e13
+
 * start-up step marks
 * This source drives nothing. Its corners every 20 ns hold the time step short while the bias
 * network starts, during the first 3 us. Without them, 11 of 120 runs of a whole sign-off run

@@ -8,6 +8,8 @@ XMT3 tail vbp vdda vdda sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.6
 XMT4 tail vbp vdda vdda sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit source, 0.5 uA
 XMT5 tail vbp vdda vdda sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit source, 0.5 uA
 XMT6 tail vbp vdda vdda sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit source, 0.5 uA
+XMT7 tail vbp vdda vdda sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit source, 0.5 uA; 4 uA tail settles P2 at ff_hot
+XMT8 tail vbp vdda vdda sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as XMT7
 
 * input pair
 XMIP1 foldp inp tail vdda sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ weak inversion, gm/Id near 25
@@ -22,12 +24,14 @@ XMSP3 foldp cmg vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2
 XMSP4 foldp cmg vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit sink under CMFB control
 XMSP5 foldp cmg vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit sink under CMFB control
 XMSP6 foldp cmg vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit sink under CMFB control
+XMSP7 foldp cmg vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ carries the half tail that XMT7 and XMT8 add
 XMSN1 foldn cmg vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit sink under CMFB control
 XMSN2 foldn cmg vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit sink under CMFB control
 XMSN3 foldn cmg vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit sink under CMFB control
 XMSN4 foldn cmg vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit sink under CMFB control
 XMSN5 foldn cmg vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit sink under CMFB control
 XMSN6 foldn cmg vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit sink under CMFB control
+XMSN7 foldn cmg vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as XMSP7
 
 * boosted NMOS cascodes
 XMCNP outp gcp foldp vssa sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ low Vdsat at 1.5 uA, small gate load for the booster
@@ -51,6 +55,17 @@ XMRS1 fref vbn rs1 vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XMRS2 rs1 vbn rs2 vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ three units in series
 XMRS3 rs2 vbn vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ three units in series
 
+* booster clamp level
+* XMLP and XMLN follow limit and hold each cascode gate near lmid (0.30 V at ss_cold, 0.11 V at
+* ff_hot) while the output slews. Left alone, a booster pulls its gate to ground there and needs
+* over 100 ns to bring it back, and ngspice often stopped with a time step too small. Settled, the
+* gates sit about 0.2 V above lmid, where each clamp passes under 0.2 nA.
+XMLT1 lma vbp vdda vdda sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ three units in series, about 0.17 uA
+XMLT2 lmb vbp lma vdda sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ three units in series
+XMLT3 limit vbp lmb vdda sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ three units in series
+XMLDT limit limit lmid vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches the clamps, so they hold at lmid with the whole booster tail
+XMLDB lmid lmid vssa vssa sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ double width, lmid low enough that the clamps stay off in settling
+
 * booster, outp side
 XMBPT1 bmp vbp vdda vdda sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ three units in series, about 0.17 uA
 XMBPT2 bnp vbp bmp vdda sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ three units in series
@@ -59,6 +74,7 @@ XMBPI gcp foldp btp vdda sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.
 XMBPR bdp fref btp vdda sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches XMBPI
 XMBPD bdp bdp vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror diode
 XMBPO gcp bdp vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror output, inverts the fold error
+XMLP vdda limit gcp vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ follower from limit, off above lmid
 
 * booster, outn side
 XMBNT1 bmn vbp vdda vdda sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ three units in series, about 0.17 uA
@@ -68,6 +84,7 @@ XMBNI gcn foldn btn vdda sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.
 XMBNR bdn fref btn vdda sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches XMBNI
 XMBND bdn bdn vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror diode
 XMBNO gcn bdn vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror output, inverts the fold error
+XMLN vdda limit gcn vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as XMLP
 
 * CMFB bank A, senses in cm1 and is refreshed in cm2
 * Bank B runs the other way round, so one bank always drives cmg and the load is the same in both phases.

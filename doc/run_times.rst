@@ -122,6 +122,39 @@ stiff event that the solver cannot cross. It is the same behaviour that the hold
 ff_hot (Residue gain short at ff_hot), and the fix belongs in the main OTA, which is drawn, so it
 is left for the next change of the drawn stage.
 
+Second round on the stops
+-------------------------
+
+The main OTA now clamps its booster outputs (Main OTA boosters on the rail during a slew) and has
+a 4 uA tail (Residue gain short at ff_hot, third round). Runs below are single residue decks of
+that design run straight in ngspice, two at once, with the seed of the sample set in the deck.
+
+With the clamp alone, 6 of ss_cold samples 1 to 20 stopped, against 29 of 40 before. With the
+larger tail as well, ss_cold samples 4 and 33 stopped at 18.3 and 75.1 us, and both finished once
+every node had 1e13 Ohm to ground (``.option rshunt=1e13``), with 0.082 and 0.041 mV. The shunts
+leave the time points and CPU time of tt sample 1 unchanged (4,964 points, 97 and 96 CPU-s) and
+move its error from 0.0730 to 0.0746 mV, so the residue deck keeps them. They do not end the stops,
+though: ``signoff sim signoff/jalcyc.toml residue --corner ss_cold --samples 8 -j 2`` with the
+shunts stopped in samples 1, 5, 6, 7 and 8, at 4.6 to 75.1 us. The trapezoidal rule carried
+samples 5 to 8 past the points where gear stopped, but a run of the same eight samples with it
+stopped seven of them, so the deck stays with gear. Most stops land 60 to 105 ns after a rising
+clock edge, in P3, S1 and S2. Their cause is still open.
+
+The step marks cost about a third of a residue run: without them tt sample 1 took 3,626 points and
+72 CPU-s instead of 4,964 and 105, with 0.0769 instead of 0.0730 mV. Without them, though, ss_cold
+samples 4 and 33 stopped with and without the shunts, three of the four runs 20 to 23 ns after a
+clock edge, where the drivers turn on, so the marks stay.
+
+The conversion decks now set chgtol 1e-12 too. The DC conversion of +0.45 V at ss_cold took 193
+instead of 263 CPU-s (8,374 instead of 10,182 points) with the same code, 973. Raising their step
+ceiling from 20 to 50 ns as well stopped that run at 0.45 us, in the supply ramp, and with the
+residue deck's start-up marks added it stopped at 36.4 us, with or without the node shunts, so the
+ceiling stays at 20 ns. The ff_hot conversion of -0.45 V ran to the end in each of these cases, with code 51.
+Without the step marks the ss_cold conversion took 199 CPU-s, no less, and gave 972.
+
+The two configurations now run side by side (``make signoff``): the residue stage's DRC, LVS and
+extraction leave most cores idle, and its three residue runs fit in beside the converter's.
+
 Whole run
 ---------
 

@@ -21,6 +21,11 @@ TRACK = 0.26
 GAP = 0.5
 CAP = 12.8
 CMFB_CAP = 8.0
+TOP_PITCH = 1.0
+BOTTOM_PITCH = 1.04
+WIDE_PITCH = 1.3
+SPINE_PITCH = 1.04
+OUTPUTS = ["outp", "outn", "hop", "hon"]
 
 
 # schematic
@@ -117,6 +122,11 @@ def shielded(nets):
     return tracks
 
 
+def mirror(net):
+    """The same net on the other side of the differential pair."""
+    return net[:-1] + {"p": "n", "n": "p"}.get(net[-1], net[-1])
+
+
 class Channel:
     def __init__(self, name):
         self.name = name
@@ -150,6 +160,9 @@ class Row:
         self.kind = kind
         self.devices = devices
         self.height = max(device["w"] for device in devices)
+
+    def width(self):
+        return 1.4 + sum(0.68 + device["l"] + 0.5 for device in self.devices) + 0.9
 
 
 def draw_row(drawing, row, x0, y0, below, above):
@@ -209,17 +222,20 @@ def draw_ring(drawing, kind, x1, y1, x2, y2, channel, net):
 
 # capacitors
 
-def draw_capacitor(drawing, size, x, y, top_track=None, bottom_track=None):
+def draw_capacitor(drawing, size, x, y, top_track=None, bottom_track=None, flip=False, drop=None):
     """A cap_cmim unit at (x, y), top plate out through a TopMetal1 tab and a stack in the gap on its
-    right, bottom plate straight down from its middle. Returns the x of each stack."""
+    right (left if flipped), bottom plate down from its middle to a Metal3 track under the unit or
+    to a Metal2 track in the gap below it (drop). Returns the x of each stack."""
     drawing.place(drawing.pcell("cmim", w=length(size), l=length(size)), x, y)
-    stack_x, bottom_x = x + size + 1.26, x + size / 2
+    side = -1 if flip else 1
+    edge = x if flip else x + size
+    stack_x, bottom_x = edge + side * 1.26, x + size / 2
 
     # top plate: TopMetal1 tab, TopVia1 to a Metal5 island, down to Metal3
     if top_track is not None:
         t = top_track
-        drawing.box("TopMetal1", x + size - 1.0, t - 0.82, x + size + 1.89, t + 0.82)
-        drawing.box("Metal5", x + size + 0.9, t - 0.36, x + size + 1.62, t + 0.36)
+        drawing.box("TopMetal1", edge - side * 1.0, t - 0.82, edge + side * 1.89, t + 0.82)
+        drawing.box("Metal5", edge + side * 0.9, t - 0.36, edge + side * 1.62, t + 0.36)
         drawing.square("TopVia1", stack_x, t, 0.21)
         drawing.square("Via4", stack_x, t, 0.095)
         drawing.square("Metal4", stack_x, t, 0.26)
@@ -230,6 +246,12 @@ def draw_capacitor(drawing, size, x, y, top_track=None, bottom_track=None):
         drawing.square("Via4", bottom_x, bottom_track, 0.095)
         drawing.square("Metal4", bottom_x, bottom_track, 0.26)
         drawing.square("Via3", bottom_x, bottom_track, 0.095)
+    if drop is not None:
+        drawing.square("Via4", bottom_x, y - 0.3, 0.095)
+        drawing.box("Metal4", bottom_x - 0.26, drop - 0.26, bottom_x + 0.26, y - 0.04)
+        drawing.square("Via3", bottom_x, drop, 0.095)
+        drawing.square("Metal3", bottom_x, drop, 0.2)
+        drawing.square("Via2", bottom_x, drop, 0.095)
     return stack_x, bottom_x
 
 
@@ -313,97 +335,170 @@ def main():
         chosen = [by_name.pop(name) for name in names if name in by_name]
         return chosen + sorted(by_name.values(), key=lambda d: d["name"])
 
-    ota_p = ordered(ota_p, ["xmt1", "xmt2", "xmt3", "xmip1", "xmin1", "xmin2", "xmip2", "xmt4", "xmt5", "xmt6",
-                            "xmpp1", "xmpn1", "xmpn2", "xmpp2", "xmpp3", "xmpn3", "xmcpp", "xmcpn",
-                            "xmbpt1", "xmbpt2", "xmbpt3", "xmbpi", "xmbpr", "xmbnr", "xmbni", "xmbnt3", "xmbnt2", "xmbnt1",
-                            "xsapp", "xsbpp", "xsbnp", "xsanp", "xrapp", "xrbpp", "xrbnp", "xranp"])
+    # The input pair and its tail go at the spine end of the PMOS row, the switches on summing nodes
+    # at the spine end of the NMOS row, so that only their tracks reach the spine.
+    pair = ["xmt1", "xmt2", "xmt3", "xmt4", "xmip1", "xmin1", "xmin2", "xmip2", "xmt5", "xmt6", "xmt7", "xmt8"]
+    by_name = {d["name"].split("/")[-1]: d for d in ota_p}
+    input_pair = [by_name[name] for name in pair if name in by_name]
+    ota_p = ordered([d for d in ota_p if d not in input_pair],
+                    ["xmpp1", "xmpn1", "xmpn2", "xmpp2", "xmpp3", "xmpn3", "xmcpp", "xmcpn",
+                     "xmbpt1", "xmbpt2", "xmbpt3", "xmbpi", "xmbpr", "xmbnr", "xmbni", "xmbnt3", "xmbnt2", "xmbnt1",
+                     "xmlt1", "xmlt2", "xmlt3",
+                     "xsapp", "xsbpp", "xsbnp", "xsanp", "xrapp", "xrbpp", "xrbnp", "xranp"])
     ota_n = ordered(ota_n, ["xmsp1", "xmsn1", "xmsn2", "xmsp2", "xmsp3", "xmsn3", "xmsn4", "xmsp4", "xmsp5", "xmsn5",
-                            "xmsn6", "xmsp6", "xmcnp", "xmcnn", "xmrf", "xmrs1", "xmrs2", "xmrs3",
-                            "xmbpd", "xmbpo", "xmbno", "xmbnd",
+                            "xmsn6", "xmsp6", "xmsp7", "xmsn7", "xmcnp", "xmcnn", "xmrf", "xmrs1", "xmrs2", "xmrs3",
+                            "xmbpd", "xmbpo", "xmlp", "xmldt", "xmldb", "xmln", "xmbno", "xmbnd",
                             "xsapn", "xsbpn", "xsbnn", "xsann", "xsag", "xsbg", "xrapn", "xrbpn", "xrbnn", "xrann", "xrag", "xrbg"])
     cmfb_caps = ordered(cmfb_caps, ["xcap", "xcbp", "xcbn", "xcan"])
     summing = {d["nets"][0] for d in capacitors}
-    row_n = Row("nmos", switches_n + ota_n)
-    row_p = Row("pmos", switches_p + ota_p)
 
-    # capacitor array rows, each with its tracks under the units; a block connects its top plate
-    # from its lower right unit and its bottom plate from its upper left one
+    # Plates and outputs get a wide pitch on the bus and a free track on each side in the channels.
+    # They go p side first, then the nets of neither side, then the n side in reverse, so that the
+    # two sides see mirror images of each other.
+    loud = sorted({d["nets"][1] for d in capacitors} - summing) + [net for net in OUTPUTS if net in ports]
+    loud += sorted({net for d in cmfb_caps for net in d["nets"]})
+    p_loud = [net for net in loud if net.endswith("p")]
+    loud = p_loud + [net for net in loud if net[-1] not in "pn"] + [mirror(net) for net in reversed(p_loud) if mirror(net) in loud]
+
+    quiet_switches = [d for d in switches_n if summing & {d["nets"][0], d["nets"][2]}]
+    row_n = Row("nmos", ota_n + [d for d in switches_n if d not in quiet_switches] + quiet_switches)
+    row_p = Row("pmos", ota_p + switches_p + input_pair)
+
+    # capacitor array; a block connects its top plate from its lower unit next to the spine and its
+    # bottom plate from its upper unit away from it
     grid, columns, rows, blocks = capacitor_grid(groups)
     unit_of = {}
     for group, members in groups.items():
         for device, position in zip(members, sorted(p for p, g in grid.items() if g == group)):
             unit_of[position] = device
+    half = columns // 2
     silent = {cell for block in blocks for cell in block}
-    top_only = {block[1] for block in blocks}
-    bottom_only = {block[2] for block in blocks}
-    pitch_x, pitch_y = CAP + 3.6, CAP + 2.2
-    array_rows = [[(i + 3, *d["nets"], CMFB_CAP) for i, d in enumerate(cmfb_caps)]]
+    top_only = {(block[1] if block[0][0] < half else block[0]) for block in blocks}
+    bottom_only = {(block[2] if block[0][0] < half else block[3]) for block in blocks}
+
+    # spine: summing trunks with a ground column between every two, p side mirrored by n side
+    p_side = sorted((net for net in summing if net.endswith("p")), key=lambda net: (net == "gp", net))
+    spine_nets = p_side + [mirror(net) for net in reversed(p_side)]
+    spine_width = (2 * len(spine_nets) + 1) * SPINE_PITCH
+    pitch_x = CAP + 3.6
+
+    def unit_x(i):
+        return 3.0 + (i + 1) * pitch_x + (spine_width + 1.4 if i >= half else 0.0)
+
+    spine_left = unit_x(half - 1) + CAP + 2.3
+    spine_right = spine_left + spine_width
+    spine_of = {net: spine_left + (2 * k + 1.5) * SPINE_PITCH for k, net in enumerate(spine_nets)}
+    spine_grounds = [spine_left + (2 * k + 0.5) * SPINE_PITCH for k in range(len(spine_nets) + 1)]
+    array_right = unit_x(columns) + CAP
+
+    # every piece of a net: (layer, y, xs); trunks are added to xs once they are placed
+    pieces = {}
+
+    def piece(net, layer, y, xs):
+        pieces.setdefault(net.split("#")[0], []).append((layer, y, list(xs)))
+
+    y = 0.0
+
+    # Rows of units: the summing tracks on Metal3 under the units, each running only from its unit
+    # to the spine, and the bottom plates on Metal2 in the gap below the row. The right half's
+    # tracks sit half a pitch above the left half's, so that the two can pass in the spine.
+    row_y = {}
     for j in range(-1, rows + 1):
-        line = []
+        units = []
         for i in range(-1, columns + 1):
             device = unit_of.get((i, j))
             top, bottom = device["nets"] if device else ["vssa#0", "vssa#0"]
             if (i, j) in silent:
                 top = top if (i, j) in top_only else None
                 bottom = bottom if (i, j) in bottom_only else None
-            line.append((i, top, bottom, CAP))
-        array_rows.append(line)
+            units.append((i, top, bottom))
+        halves = [[u for u in units if u[0] < half], [u for u in units if u[0] >= half]]
 
-    # track budget of each capacitor row: summing nodes between ground tracks, in the TopMetal1 tab's
-    # reach, then the bottom plates
-    cap_channels = []
-    for line in array_rows:
-        channel = Channel(f"caps{len(cap_channels)}")
-        nets = [net for _, top, bottom, _ in line for net in (top, bottom) if net not in (None, "vssa#0")]
-        quiet = [net for net in dict.fromkeys(nets) if net in summing]
-        channel.nets = shielded(quiet) + [net for net in dict.fromkeys(nets) if net not in summing]
-        cap_channels.append(channel)
+        def nets_of(part, quiet):
+            found = [net for _, top, bottom in part for net in (top, bottom) if net and not net.startswith("vssa")]
+            return list(dict.fromkeys(net for net in found if (net in summing) == quiet))
 
-    # The trunk bus is sized last, so it grows to the left of x = 0.
-    x0 = 0.0
-    y = 0.0
-    row_y = []
-    for line, channel in zip(array_rows, cap_channels):
-        size = line[0][3]
-        first = 1.0 if size == CAP else 1.1
-        limit = size - first
-        channel.tracks = {net: y + first + k * PITCH for k, net in enumerate(channel.nets)}
-        if channel.tracks and max(channel.tracks.values()) > y + limit + 1.2:
-            raise RuntimeError(f"{channel.name} needs {len(channel.nets)} tracks, more than fit under a unit")
-        for i, top, bottom, size in line:
-            cx = x0 + 3.0 + (i + 1) * pitch_x
-            if top is not None and channel.tracks[top] > y + limit:
-                raise RuntimeError(f"the top plate track of {top} lies out of the tab's reach")
-            stack_x, bottom_x = draw_capacitor(drawing, size, cx, y, channel.tracks.get(top), channel.tracks.get(bottom))
-            if top is not None:
-                channel.stubs.append((top, stack_x, channel.tracks[top]))
-            if bottom is not None:
-                channel.stubs.append((bottom, bottom_x, channel.tracks[bottom]))
-        row_y.append(y)
-        y += CAP + 2.2
+        quiet = [nets_of(halves[0], True)]
+        right = nets_of(halves[1], True)
+        quiet.append([mirror(net) for net in quiet[0] if mirror(net) in right] + [net for net in right if mirror(net) not in quiet[0]])
+        moving = nets_of(halves[0], False)
+        right = nets_of(halves[1], False)
+        moving += [mirror(net) for net in moving if mirror(net) in right] + [net for net in right if mirror(net) not in moving]
 
-    # The CMFB row and the dummy row lie under grid row 0.
+        # gap below the row
+        lanes = list(dict.fromkeys(moving))
+        y += max(2.2, 2.0 + (len(lanes) - 1) * BOTTOM_PITCH)
+        row_y[j] = y
+        gap_tracks = {net: y - 1.0 - k * BOTTOM_PITCH for k, net in enumerate(lanes)}
+        for net, track in gap_tracks.items():
+            piece(net, "Metal2", track, [])
+
+        for side, (part, nets) in enumerate(zip(halves, quiet)):
+            flip = side == 1
+            tracks = {net: y + 1.0 + 0.5 * side + k * TOP_PITCH for k, net in enumerate(shielded(nets))}
+            if max(tracks.values()) > y + CAP - 1.0:
+                raise RuntimeError(f"row {j} needs {len(tracks)} tracks, more than fit under a unit")
+            stubs = {}
+            for i, top, bottom in part:
+                local = tracks.get(bottom)
+                stack_x, bottom_x = draw_capacitor(drawing, CAP, unit_x(i), y, tracks.get(top), local, flip, gap_tracks.get(bottom))
+                if top is not None:
+                    stubs.setdefault(top, []).append(stack_x)
+                if local is not None:
+                    stubs.setdefault(bottom, []).append(bottom_x)
+                elif bottom is not None:
+                    gap = [entry for entry in pieces[bottom] if entry[1] == gap_tracks[bottom]][0]
+                    gap[2].append(bottom_x)
+
+            for net, track in tracks.items():
+                if net.startswith("vssa"):
+                    reach = [spine_right] if side == 0 else [spine_left, array_right]
+                    piece(net, "Metal3", track, reach + stubs.get(net, []))
+                else:
+                    piece(net, "Metal3", track, stubs[net] + [spine_of[net]])
+        y += CAP
+
     for block in blocks:
         i, j = block[0]
-        draw_straps(drawing, CAP, x0 + 3.0 + (i + 1) * pitch_x, row_y[j + 2], pitch_x, pitch_y)
+        draw_straps(drawing, CAP, unit_x(i), row_y[j], pitch_x, row_y[j + 1] - row_y[j])
     array_top = y
-    array_right = x0 + 3.0 + (columns + 2) * pitch_x
 
-    # transistor rows over the array; gates go down, drains and sources up
+    # transistor rows over the array, ending at the spine; gates go down, drains and sources up
     gates_n, drains_n, gates_p, drains_p = (Channel(name) for name in ("gates_n", "drains_n", "gates_p", "drains_p"))
     for row, gates, drains, tie in ((row_n, gates_n, drains_n, "vssa"), (row_p, gates_p, drains_p, "vdda")):
         gates.nets = [tie] + sorted({d["nets"][1] for d in row.devices} - {tie})
         drains.nets = sorted({n for d in row.devices for n in (d["nets"][0], d["nets"][2])})
+        # In the drain channels the plate and output tracks lie nearest the row, so that the two
+        # stubs of a switch run side by side only a short way.
         for channel in (gates, drains):
-            channel.nets = [n for n in channel.nets if n not in summing] + shielded([n for n in channel.nets if n in summing])
+            present = [n for n in loud if n in channel.nets]
+            spaced = [entry for k, net in enumerate(present) for entry in (f"-#{k}", net)] + (["-#end"] if present else [])
+            plain = [n for n in channel.nets if n not in summing and n not in loud]
+            quiet = shielded([n for n in channel.nets if n in summing])
+            channel.nets = plain + spaced + quiet if channel is gates else spaced + quiet + plain
 
     y_gates = array_top + 2.0
     y_row_n = y_gates + gates_n.height() + 1.5
-    ring_n = (x0 + 3.0, y_row_n - 1.5, y_row_n + row_n.height + 0.9)
+    ring_n = (spine_left - 1.8 - row_n.width(), y_row_n - 1.5, y_row_n + row_n.height + 0.9)
     y_middle = ring_n[2] + 1.0
     y_row_p = y_middle + drains_n.height() + gates_p.height() + 1.5
-    ring_p = (x0 + 3.0, y_row_p - 1.5, y_row_p + row_p.height + 0.9)
+    ring_p = (spine_left - 1.8 - row_p.width(), y_row_p - 1.5, y_row_p + row_p.height + 0.9)
     y_drains = ring_p[2] + 1.0
+
+    # CMFB capacitors, two rows of two left of the bus under the far end of the transistor rows
+    cmfb_x = min(ring_n[0], ring_p[0]) + 2.0
+    for first in range(0, len(cmfb_caps), 2):
+        pair_caps = cmfb_caps[first:first + 2]
+        cmfb_y = array_top - CMFB_CAP - (first // 2) * (CMFB_CAP + 2.2)
+        nets = list(dict.fromkeys(net for d in pair_caps for net in d["nets"]))
+        tracks = {net: cmfb_y + 1.1 + k * PITCH for k, net in enumerate(nets)}
+        stubs = []
+        for k, device in enumerate(pair_caps):
+            top, bottom = device["nets"]
+            stack_x, bottom_x = draw_capacitor(drawing, CMFB_CAP, cmfb_x + k * (CMFB_CAP + 3.6), cmfb_y, tracks[top], tracks[bottom])
+            stubs += [(top, stack_x), (bottom, bottom_x)]
+        for net, track in tracks.items():
+            piece(net, "Metal3", track, [x for n, x in stubs if n == net])
 
     right_n = draw_row(drawing, row_n, ring_n[0] + 0.3, y_row_n, gates_n, drains_n)
     right_p = draw_row(drawing, row_p, ring_p[0] + 0.3, y_row_p, gates_p, drains_p)
@@ -414,79 +509,89 @@ def main():
     drains_n.settle(y_middle)
     gates_p.settle(y_middle + drains_n.height())
     drains_p.settle(y_drains)
-    channels = [gates_n, drains_n, gates_p, drains_p]
-    for channel in channels:
+    for channel in (gates_n, drains_n, gates_p, drains_p):
         draw_stubs(drawing, channel)
+        for net in channel.nets:
+            if net.startswith("-"):
+                continue
+            xs = [x for n, x, _ in channel.stubs if n == net]
+            if net in summing:
+                xs.append(spine_of[net])
+            elif "#" in net:
+                xs = [spine_right]
+            piece(net, "Metal3", channel.tracks[net], xs)
     top_edge = y_drains + drains_p.height()
 
-    # every piece of a net: channel tracks, shields running the channel's length; a net seen in one
-    # place only gets no trunk
-    pieces = {}
-    for channel in cap_channels + channels:
-        reach = [x for _, x, _ in channel.stubs]
-        for name in channel.nets:
-            xs = [x for n, x, _ in channel.stubs if n == name] or reach
-            if "#" in name:
-                xs = reach
-            pieces.setdefault(name.split("#")[0], []).append((channel.tracks[name], min(xs), max(xs)))
-    trunked = {net for net, found in pieces.items() if len(found) > 1 or net in ports}
-
-    # Trunk columns: vssa first, then each summing node with a ground column on its right, then the
-    # rest packed, one column shared by nets whose spans do not meet. Other nets' tracks start right
-    # of the summing nodes' columns and never cross them.
-    spans = sorted((min(t for t, _, _ in pieces[net]), max(t for t, _, _ in pieces[net]), net) for net in trunked)
+    # Bus just left of the array: vssa, then the rest packed, one column shared by nets whose spans
+    # do not meet, then the plates and outputs on a wide pitch, nearest the array.
+    trunked = {net for net, found in pieces.items() if net not in summing and (len(found) > 1 or net in ports)}
+    spans = sorted((min(entry[1] for entry in pieces[net]), max(entry[1] for entry in pieces[net]), net) for net in trunked)
+    wide = [net for net in loud if net in trunked]
     column_of = {"vssa": 0}
-    shields = []
+    columns_end = [0.0]
     for low, high, net in spans:
-        if net in summing:
-            column_of[net] = 2 * len(shields) + 1
-            shields.append((low, high))
-    columns_end = [0.0] * (2 * len(shields) + 1)
-    for low, high, net in spans:
-        if net in summing or net == "vssa":
+        if net in column_of or net in wide:
             continue
         for k, end in enumerate(columns_end):
-            if k > 2 * len(shields) and end + 1.0 < low:
+            if k > 0 and end + 1.0 < low:
                 columns_end[k] = high
                 column_of[net] = k
                 break
         else:
             column_of[net] = len(columns_end)
             columns_end.append(high)
-    bus_left = x0 - len(columns_end) * PITCH - 1.0
-    def trunk_x(net):
-        return bus_left + 0.5 + column_of[net] * PITCH + PITCH / 2
+    packed = len(columns_end)
+    for k, net in enumerate(wide):
+        column_of[net] = packed + k
+    bus_left = -packed * PITCH - len(wide) * WIDE_PITCH - 1.0
 
+    def bus_x(column):
+        if column < packed:
+            return bus_left + 0.5 + (column + 0.5) * PITCH
+        return bus_left + 0.5 + packed * PITCH + (column - packed + 0.5) * WIDE_PITCH
+
+    # tracks, with a via at their trunk
     for net, found in pieces.items():
-        for track, left, right in found:
+        for layer, track, xs in found:
             if net in trunked:
-                left = trunk_x(net)
-                drawing.square("Via3", left, track, 0.095)
-            drawing.box("Metal3", left - 0.2, track - TRACK / 2, right + 0.2, track + TRACK / 2)
-    for net in trunked:
-        tracks = [t for t, _, _ in pieces[net]]
-        x = trunk_x(net)
+                xs.append(bus_x(column_of[net]))
+            left, right = min(xs), max(xs)
+            drawing.box(layer, left - 0.2, track - TRACK / 2, right + 0.2, track + TRACK / 2)
+            for x in xs:
+                if (net in trunked and x == bus_x(column_of[net])) or (net in summing and x == spine_of[net]):
+                    drawing.square("Via3", x, track, 0.095)
+                    if layer == "Metal2":
+                        drawing.square("Metal3", x, track, 0.2)
+                        drawing.square("Via2", x, track, 0.095)
+
+    # trunks
+    for net in trunked | summing:
+        tracks = [track for _, track, _ in pieces[net]]
+        x = spine_of[net] if net in summing else bus_x(column_of[net])
         drawing.box("Metal4", x - TRACK / 2, min(tracks) - 0.2, x + TRACK / 2, max(max(tracks) + 0.2, min(tracks) + 0.6))
         if net in ports:
             drawing.label("Metal4", net, x, min(tracks))
 
-    # ground columns, tied at every vssa track they cross
-    grounds = [t for t, _, _ in pieces["vssa"]]
-    for k, (low, high) in enumerate(shields):
-        x = bus_left + 0.5 + (2 * k + 2) * PITCH + PITCH / 2
-        crossed = [t for t in grounds if low - 0.5 <= t <= high + 0.5]
+    # spine ground columns, tied at every vssa Metal3 track they cross
+    grounds = [(track, min(xs), max(xs)) for layer, track, xs in pieces["vssa"] if layer == "Metal3"]
+    quiet_tracks = [track for net in summing for _, track, _ in pieces[net]]
+    low, high = min(quiet_tracks), max(quiet_tracks)
+    for x in spine_grounds:
+        crossed = [t for t, left, right in grounds if low - 0.5 <= t <= high + 0.5 and left - 0.2 <= x <= right + 0.2]
         if crossed:
             drawing.box("Metal4", x - TRACK / 2, min(crossed) - 0.2, x + TRACK / 2, max(max(crossed) + 0.2, min(crossed) + 0.6))
             for t in crossed:
                 drawing.square("Via3", x, t, 0.095)
+    if cmfb_x + 2 * (CMFB_CAP + 3.6) > bus_left:
+        raise RuntimeError("the CMFB capacitors run into the bus")
     for net in ports:
         if net not in pieces:
             raise RuntimeError(f"the port {net} reaches no device")
 
     os.makedirs(os.path.dirname(GDS), exist_ok=True)
     drawing.layout.write(GDS)
-    width = max(array_right, right_n, right_p) - bus_left
-    print(f"residue_stage: {width:.1f} x {top_edge:.1f} um, {len(devices)} devices, {len(columns_end)} trunk columns")
+    width = max(array_right, right_n, right_p, spine_right) - min(bus_left, ring_n[0], ring_p[0])
+    print(f"residue_stage: {width:.1f} x {top_edge:.1f} um, {len(devices)} devices, {packed + len(wide)} bus columns")
     snapshot()
 
 

@@ -29,6 +29,7 @@ Each note gives what was seen, its cause and the fix.
    comparator_margin
    layout_drc
    gated_drivers
+   booster_clamp
    summing_wiring
    residue_wiring_split
    loop_loads

@@ -242,3 +242,99 @@ are in the residue network:
   S1, S2 or S4 would balance it, and no present phase fits, so it needs a new sequencer phase;
 - C2 top-plate injection at the S3 edge, about 0.03 mV;
 - S2 settling, about 0.04 mV.
+
+Third round: sampling settling
+------------------------------
+
+To find where the odd part comes from, the residue deck of ff_hot sample 26 (0.575 mV, the worst of
+the 40) was run with more nodes saved, and each chain's error was split by step. The bench sets
+V(k) to out at the end of P4, and V(k+1) is C1's charge after S4, which C1 takes from its own
+charge at the end of S1 plus the hold output in S2. So the error is the sum of three terms: A, C1's
+voltage in S1 less out at P4; B, the hold output in S2 less out at P4; and R, what the S2 to S4
+transfer adds beyond the reference step of the two zero chains. Odd parts in mV:
+
+====================================================== ====== ====== ====== ======
+run, ff_hot sample 26                                  A      B      R      odd
+====================================================== ====== ====== ====== ======
+as signed off                                          -0.094 -0.072 -0.191 -0.360
+no gate current in any MOS (diagnostic)                -0.108 -0.020 -0.069 -0.200
+no gate current in the tgates and nswitches only       --     --     --     -0.306
+====================================================== ====== ====== ====== ======
+
+A is the largest term that gate current does not explain. It is out at P4 less C1's voltage,
+0.14 mV at 0.45 V, less the 0.046 mV that C1 gains while it floats in S1. C_me stores the main OTA's
+input error at the end of P2 and P3 and P4 use it, and the input differs by 0.16 mV (odd) between
+the two. P2 has not settled. At the P2 edge the empty C2_pre closes the loop, out falls to near
+zero, and the OTA then climbs back to Vin C4_pre/C2_pre through a feedback factor of about 1/6
+(C_me loads g). The input falls from -68 mV to the end value with a time constant of about 355 ns,
+so after one period of 2.27 us it is still 0.13 mV from its settled value. In the bit cycle S1
+makes only a small step from V(k) to the prediction, and there the input at S2 and S4 is within
+0.01 mV of the one stored in S1. The input pair runs in weak inversion from a fixed bias current,
+so its gm falls as the temperature rises, which is why the tail is longest at ff_hot.
+
+Two more tail units and one more sink unit a side, added at the top level of the same deck so that
+no mismatch draw moved (diagnostic), took the stored error to within 0.012 mV of the P4 input and
+A to +0.042 mV (C1's drift alone). Sample 26 went from -0.144 and 0.575 mV to -0.049 and 0.474 mV,
+and sample 22 from 0.573 to 0.458 mV. R grew by 0.044 mV in the same run, which we have not
+traced.
+
+Fix
+~~~
+
+The main OTA's tail has eight units (4 uA) instead of six, and each fold node one more sink unit,
+so the cascodes keep their 1.5 uA. At ff_hot the loop bench now gives 609 kHz of unity-gain
+frequency in P2, a time constant of 260 ns. The added units shift the mismatch draws of every
+device netlisted after them, so a sample before and after is the same seed but another draw.
+
+Samples 1 to 4 below are from ``signoff sim signoff/jalcyc.toml residue --corner ff_hot --samples 4
+-j 2`` (1 and 2 before, from the same command on the unchanged cells), the others from its deck run
+with the seed changed. Figures in mV:
+
+====== ========= ========= ======== ========= ========= ========
+sample before pos before neg before   after pos after neg after
+====== ========= ========= ======== ========= ========= ========
+1      -0.236    0.351     0.351    -0.158    0.290     0.290
+2      -0.264    0.357     0.357    -0.248    0.251     0.251
+3      -0.189    0.481     0.481    -0.269    0.255     0.269
+4      -0.374    0.323     0.374    -0.257    0.279     0.279
+5      -0.247    0.405     0.405    -0.240    0.294     0.294
+6      -0.368    0.343     0.368    -0.366    0.186     0.366
+7                                   -0.355    0.146     0.355
+22     -0.163    0.573     0.573    -0.288    0.259     0.288
+26     -0.144    0.575     0.575    -0.349    0.176     0.349
+====== ========= ========= ======== ========= ========= ========
+
+At tt, samples 1 and 2 read -0.034 and 0.073 mV and -0.042 and 0.109 mV on the unchanged cells.
+With the fix, sample 2 reads -0.044 and 0.031 mV. Sample 1 stopped at 25.2 us with a time step too
+small, 20 ns after the S4 edge, while ``gcp`` was at ground and the p fold node at 0.69 V, the stop
+described in Run times, Stops at ss_cold. At ss_cold, samples 1, 2, 9 and 40 stop with the fix
+(sample 9 at 57.2 us with ``gcn`` at ground, and also with chgtol at its default). On the unchanged
+cells samples 1 and 2 stop too, and sample 9 reads -0.068 and 0.111 mV. So we have no ss_cold
+figure with the fix.
+
+The back-to-back conversion at tt gives 0.3 LSB (0.7 before) and 22.3 uW (21.1 before).
+``signoff sim signoff/jalcyc.toml loop_main --corner X`` gives these least margins, in degrees:
+
+======================== ====== ======= ======
+margin                   tt     ss_cold ff_hot
+======================== ====== ======= ======
+main OTA, phase          90.8   97.4    89.3
+main OTA, common mode    90.7   90.5    89.0
+======================== ====== ======= ======
+
+A variant with the sinks matched to the whole tail (eight units a side) and a fourth PMOS source
+unit a side, 2 uA more in all, gave 0.386 mV on ff_hot sample 26 instead of 0.349 mV. ``gcp`` still
+reached ground during the slews at tt, and ss_cold sample 9 still stopped, so it was not kept.
+
+What is left
+~~~~~~~~~~~~
+
+The odd part is still -0.22 to -0.28 mV in every ff_hot sample above, and the worst sample is now
+0.366 mV. In sample 26 with the diagnostic
+units, A is +0.042 mV, B -0.069 mV (the hold output's loss in S2, which gate current causes) and R
+-0.235 mV. On the unchanged cells gate current made about 0.12 mV of R. Where that current lands
+between S2 and S4 is not yet known.
+
+The fix leaves the sinks (3.5 uA a side) below the whole tail (4 uA), so the fold node rises further
+during a slew than before. The clamp on the booster outputs has to cover that, and ss_cold needs a
+residue run once both are in.

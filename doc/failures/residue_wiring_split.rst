@@ -60,3 +60,79 @@ round does that with shorter and wider spaced tracks:
 - the rows of units move apart so that the bottom plate tracks run in the gaps between them, with a
   ground track between every two, and the top plate tracks under the units get a wider pitch;
 - the output, hold output and bottom plate trunks get a ground column on each side.
+
+Second floorplan
+----------------
+
+The stage is now drawn to that plan. The summing trunks run in a spine in a gap at the middle of
+the array, p side mirrored by n side, with a ground column between every two. Each top plate track
+runs only from its unit to the spine, on a 1 um pitch between ground tracks, and the right half of
+the array is the mirror image of the left, with its stacks on the spine side of the units. The
+transistor rows end at the spine, with the input pair and the switches on summing nodes at that end,
+so that only summing tracks reach it. The rows of units are spread apart, and the bottom plates of
+each row run on Metal2 in the gap below it, to a bus just left of the array.
+
+The first version of that floorplan had a ground track beside every bottom plate track, ground
+columns beside the plate and output trunks, and its bus left of the transistor rows. It gave
+3.84 mV at +0.45 V and -3.41 mV at -0.45 V. Its bottom plates carried 334 to 375 fF, 271 to
+291 fF of it to ground, and the plates of the CMFB capacitors, whose trunks ran the full height of
+the array, 227 to 324 fF. Removing the bottom plates' capacitance to ground from the extracted
+netlist brought the error down to 1.57 mV, and removing everything on the CMFB capacitor plates to
+1.17 mV, so the shields were dropped and the following changes made:
+
+- the bus lies next to the array, with the plate and output trunks on a 1.3 um pitch nearest it;
+- the bottom plate tracks run on a 1.04 um pitch with no shields;
+- the CMFB capacitors sit in two rows of two under the far end of the transistor rows;
+- in the drain channels the plate and output tracks have a free track on each side and lie nearest
+  the rows, so that the two stubs of a switch run side by side only a short way, and they go p side
+  first and n side in reverse, so that the two sides meet mirror images of each other.
+
+All runs are at tt with ``signoff sim signoff/residue_stage.toml residue --corner tt``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - Error at +0.45 V (mV)
+     - Error at -0.45 V (mV)
+   * - first round
+     - 1.279
+     - -0.367
+   * - spine, shielded bottom plate tracks, bus left of the rows
+     - 3.840
+     - -3.406
+   * - bus next to the array, no shields on the bottom plate tracks
+     - 0.853
+     - -0.679
+   * - CMFB capacitors under the rows, free tracks around the plates in the channels
+     - 0.529
+     - -0.479
+   * - plate and output tracks nearest the rows, in mirror order (kept)
+     - 0.336
+     - -0.396
+
+In the kept layout the summing nodes carry 72 to 201 fF to ground (264 to 429 fF before) and 112
+to 296 fF in all, and the bottom plates 144 to 192 fF in all (267 to 327 fF). The bottom plates
+couple to each other by 456 fF in all (1362 fF), b1_p to b2_n by 26 fF (121 fF), and the outputs
+to each other by 0.2 fF (66 fF). The CMFB capacitor plates carry 53 to 65 fF (187 to 282 fF). DRC
+and LVS are clean; the stage is 305 by 336 um, against 234 by 288 um before.
+
+What is left
+------------
+
+With two mismatch samples the error at tt spreads from 0.39 to 0.51 mV, so the row of 40 samples
+will likely still miss 0.5 mV.
+
+The figure no longer follows the totals. Two changes that cut the couplings further each raised it,
+and neither was kept: a 1.56 um pitch for the bottom plate tracks and the plate trunks (bottom
+plate to bottom plate 474 to 353 fF) gave 0.86 mV, and Metal4 ground plates under the units,
+between the summing tracks and the bottom plates (summing nodes to the bottom plates of other
+capacitors 43 to 26 fF), gave 1.24 mV, against 0.55 mV for the same layout without them. Both
+together gave 1.54 mV. What remains is therefore a balance of several small terms, not one part.
+In the layout before the last step, removing the couplings between the bottom plates and the
+outputs and hold outputs (185 fF) from the extracted netlist took 0.2 mV off, and removing those
+between the summing nodes and the bottom plates (104 fF) took 0.3 mV off.
+
+The two sides are not yet equal in the channels: outn carries 123 fF against 86 fF for outp, and
+b4_n 185 fF against 160 fF for b4_p, because the n side's tracks lie farther from the rows in the
+mirror order, so their stubs are longer.
