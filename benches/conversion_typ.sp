@@ -40,11 +40,6 @@ Cd1 dout1 0 10f
 Cd0 dout0 0 10f
 Cvalid valid 0 10f
 
-* charge tolerance
-* As in the residue deck, the step control weighs charges from 1e-12 C rather than 1e-14 C. A DC
-* conversion at ss_cold took 27% less CPU time and gave the same code (Run times).
-.option chgtol=1e-12
-
 .control
 set num_threads=1
 save v(clk) v(valid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) v(xdut.q) v(xdut.xctrl.s_lat) v(xdut.outp) v(xdut.outn) v(xdut.hop) v(xdut.hon) i(vdda)

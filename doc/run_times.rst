@@ -145,12 +145,17 @@ The step marks cost about a third of a residue run: without them tt sample 1 too
 samples 4 and 33 stopped with and without the shunts, three of the four runs 20 to 23 ns after a
 clock edge, where the drivers turn on, so the marks stay.
 
-The conversion decks now set chgtol 1e-12 too. The DC conversion of +0.45 V at ss_cold took 193
-instead of 263 CPU-s (8,374 instead of 10,182 points) with the same code, 973. Raising their step
-ceiling from 20 to 50 ns as well stopped that run at 0.45 us, in the supply ramp, and with the
-residue deck's start-up marks added it stopped at 36.4 us, with or without the node shunts, so the
-ceiling stays at 20 ns. The ff_hot conversion of -0.45 V ran to the end in each of these cases, with code 51.
-Without the step marks the ss_cold conversion took 199 CPU-s, no less, and gave 972.
+On the conversion decks chgtol 1e-12 was tried as well. The DC conversion of +0.45 V at ss_cold
+took 193 instead of 263 CPU-s (8,374 instead of 10,182 points) with the same code, 973, on the cells
+before this round. Raising their step ceiling from 20 to 50 ns as well stopped that run at 0.45 us,
+in the supply ramp, and with the residue deck's start-up marks added it stopped at 36.4 us, with or
+without the node shunts. The ff_hot conversion of -0.45 V ran to the end in each of these cases, with
+code 51. Without the step marks the ss_cold conversion took 199 CPU-s, no less, and gave 972. On
+the present cells, though, the first whole run with chgtol in the conversion decks (commit 4f09768,
+ended by hand after 11 minutes) lost the ss_cold conversion of +0.2 V at 0.46 us, in the supply ramp. Run
+again from its deck, it stopped at 15.9 us with the node shunts added, and finished without chgtol
+(285 CPU-s, code 716, 0.3 LSB), so the conversion decks keep the default charge tolerance and their
+20 ns ceiling.
 
 The two configurations now run side by side (``make signoff``): the residue stage's DRC, LVS and
 extraction leave most cores idle, and its three residue runs fit in beside the converter's.
