@@ -42,8 +42,8 @@ next conversion is unaffected.
 Characteristics
 ---------------
 
-Figures are from the schematic, all from run H (the whole CI run on a clean clone of commit
-52b7b82). The residue error counts the samples that gave a figure (32, 11 and 40 of 40), and the
+Figures are from the schematic, all from run I (the whole CI run on a clean clone of commit
+b0a321c). The residue error counts the samples that gave a figure (36, 15 and 40 of 40), and the
 README's Results says why the others have none.
 
 ============================================== ========== ======== ======== ======== =====
@@ -51,16 +51,16 @@ parameter                                      limit      tt       ss_cold  ff_h
 ============================================== ========== ======== ======== ======== =====
 resolution                                     10 bits
 conversion rate (440 kHz clock, 44 periods)    10 kS/s
-code error, DC inputs from -0.45 to +0.45 V    2 LSB      0.5      0.7      0.5      H
-code error after a +0.6 V overrange            2 LSB      0.7                        H
-code error of +-0.6 mV after full scale        0.5 LSB    0.114    0.114    0.114    H
-analog supply power at 10 kS/s                 40 uW      21.10                      H
-residue error, worst of 40 samples             0.5 mV     0.207    0.202    0.575    H
-comparator offset, worst of 40 samples         0.4 mV     0.133    0.227    0.117    H
-main OTA phase margin                          60 deg     91.0     95.9     90.1     H
-hold OTA phase margin                          60 deg     87.3     88.4     87.0     H
-common-mode loop margin, least of both OTAs    45 deg     84.9     72.9     85.0     H
-start-up after the supply reaches 90%          100 us     9.1      9.1      9.1      H
+code error, DC inputs from -0.45 to +0.45 V    2 LSB      0.5      0.5      0.5      I
+code error after a +0.6 V overrange            2 LSB      0.3                        I
+code error of +-0.6 mV after full scale        0.5 LSB    0.114    0.114    0.114    I
+analog supply power at 10 kS/s                 40 uW      22.51                      I
+residue error, worst of 40 samples             0.5 mV     0.105    0.102    0.403    I
+comparator offset, worst of 40 samples         0.4 mV     0.133    0.227    0.117    I
+main OTA phase margin                          60 deg     90.8     97.3     89.2     I
+hold OTA phase margin                          60 deg     87.3     88.4     87.0     I
+common-mode loop margin, least of both OTAs    45 deg     84.9     72.9     85.0     I
+start-up after the supply reaches 90%          100 us     9.1      9.1      9.1      I
 ============================================== ========== ======== ======== ======== =====
 
 The reference charge is drawn from the bench reference and is not part of the power figure.

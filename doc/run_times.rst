@@ -197,3 +197,29 @@ residue run took 147 s against 221 s. The 37 residue runs that stopped (Stops at
 each, so with all of them finished the run would have taken about 6 minutes more. The whole run is
 under the 90-minute ceiling but still over the 45-minute budget. The stops, whose fix lies in the
 main OTA, come first, and the conversion decks, which now hold about a third of the time, next.
+
+Run I is ``bash .ci/run`` on a clean clone of commit b0a321c in the same way, with nothing else on
+the machine. It ended with exit code 0 after 61 minutes (3639 s), SIGNOFF OPEN on both
+configurations, which now run side by side. Wall time of each run with eight at once:
+
+============== ===== ============ ==========
+bench          runs  average (s)  total (s)
+============== ===== ============ ==========
+residue        120   109          13,137
+conversion     15    338          5,075
+small_inputs   6     637          3,821
+comparator     120   19           2,244
+conversion_typ 1     1,086        1,086
+startup        3     167          502
+loop_main      3     106          319
+loop_hold      3     49           147
+============== ===== ============ ==========
+
+29 residue runs stopped (25 at ss_cold, 4 at tt). 21 of them stopped 54 to 93 ns after a rising
+clock edge, three of the tt ones in the warm-up's third period, three 7 to 20 ns after reset falls
+ahead of a chain, and five 7 to 198 ns after other edges. A finished run took 123 s and a stopped one 68 s, so with every run
+finished the row would cost about 1,600 run-s more. The whole run is 7 minutes shorter than run H,
+inside the 90-minute ceiling but still 16 minutes over the 45-minute budget. The residue row is
+half of the run-seconds and the conversion decks 38%. The step marks and the 20 ns ceiling of the
+conversion decks are where most of their time points are, and neither can go until the stops are
+understood.

@@ -338,3 +338,9 @@ between S2 and S4 is not yet known.
 The fix leaves the sinks (3.5 uA a side) below the whole tail (4 uA), so the fold node rises further
 during a slew than before. The clamp on the booster outputs has to cover that, and ss_cold needs a
 residue run once both are in.
+
+In the whole run of commit b0a321c (run I), with the booster clamps as well (Main OTA boosters on
+the rail during a slew), all 40 ff_hot samples ran and the worst was sample 15 at 0.403 mV, under
+the 0.5 mV limit but just short of 0.4 mV. At tt and ss_cold every sample that ran gave at most
+0.105 mV, but 4 tt and 25 ss_cold runs stopped with a time step too small (Run times), so the row is
+still not met as a whole. This was the third attempt on the row.

@@ -120,8 +120,8 @@ and LVS are clean; the stage is 305 by 336 um, against 234 by 288 um before.
 What is left
 ------------
 
-With two mismatch samples the error at tt spreads from 0.39 to 0.51 mV, so the row of 40 samples
-will likely still miss 0.5 mV.
+The stage's row runs each corner once, without mismatch. Two mismatch samples at tt, outside the
+row, gave 0.39 and 0.51 mV, so the margin does not carry over to mismatch.
 
 The figure no longer follows the totals. Two changes that cut the couplings further each raised it,
 and neither was kept: a 1.56 um pitch for the bottom plate tracks and the plate trunks (bottom
@@ -136,3 +136,9 @@ between the summing nodes and the bottom plates (104 fF) took 0.3 mV off.
 The two sides are not yet equal in the channels: outn carries 123 fF against 86 fF for outp, and
 b4_n 185 fF against 160 fF for b4_p, because the n side's tracks lie farther from the rows in the
 mirror order, so their stubs are longer.
+
+The main OTA then gained booster clamps and two tail units (Main OTA boosters on the rail during a
+slew; Residue gain short at ff_hot), which the script places from the cells like every other
+device. In the whole run of commit b0a321c (run I) the extracted stage gave 0.384, 0.353 and
+0.213 mV at tt, ss_cold and ff_hot, so the stage meets its row at every corner, with 23% margin at
+tt. The stage is 323.7 by 340.0 um with 265 devices.

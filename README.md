@@ -44,8 +44,8 @@ the documentation, under Jalcyc switch table.
 
 ## Results
 
-Every figure below comes from one run, "run H": the whole `.ci/run` on a clean clone of commit
-52b7b82, with the stock ngspice, as CI runs it (wall time under Run times in the documentation).
+Every figure below comes from one run, "run I": the whole `.ci/run` on a clean clone of commit
+b0a321c, with the stock ngspice, as CI runs it (wall time under Run times in the documentation).
 Figures marked "schematic" simulate the cells' schematics with the kit's models and junction areas;
 since the residue stage's wire loads left its cells for its layout, those benches carry no wire
 load on the stage. "Extracted" is the drawn residue stage from its layout, with its neighbours on
@@ -53,29 +53,29 @@ the schematic. Margin is against the limit.
 
 | row | limit | tt | ss_cold | ff_hot | least margin | source, run |
 |---|---|---|---|---|---|---|
-| dc_codes: code error, DC inputs -0.45, -0.1, 0, 0.2, 0.45 V | 2 LSB | 0.5 | 0.7 | 0.5 | 65% | schematic, H |
-| back_to_back_codes: +0.6 (code 1023), +0.45, -0.45, +0.45 V | 2 LSB | 0.7 | | | 65% | schematic, H |
-| power at 10 kS/s, drivers and bias current included | 40 uW (stretch 25) | 21.10 | | | 47% | schematic, H |
-| residue_error, worst of 40 samples, C2 = 1.01 C1 | 0.5 mV | 0.207 (32 of 40) | 0.202 (11 of 40) | 0.575 (40 of 40) | unmet | schematic, H |
-| stage_residue_error, drawn stage | 0.5 mV | 1.279 | 1.284 | 0.910 | unmet | extracted, H |
-| small_input_codes (own row): +-0.6 mV after full scale | 0.5 LSB | 0.114 | 0.114 | 0.114 | 77% | schematic, H |
-| comparator offset after auto-zero, worst of 40 samples | 0.4 mV | 0.133 | 0.227 | 0.117 | 43% | schematic, H |
-| main OTA phase / common-mode margin, least step | 60 / 45 deg | 91.0 / 90.8 | 95.9 / 92.9 | 90.1 / 89.5 | 50% / 99% | schematic, H |
-| hold OTA phase / common-mode margin, least step | 60 / 45 deg | 87.3 / 84.9 | 88.4 / 72.9 | 87.0 / 85.0 | 45% / 62% | schematic, H |
-| start-up to both output common modes within 10 mV | 100 us | 9.1 | 9.1 | 9.1 | 91% | schematic, H |
+| dc_codes: code error, DC inputs -0.45, -0.1, 0, 0.2, 0.45 V | 2 LSB | 0.5 | 0.5 | 0.5 | 75% | schematic, I |
+| back_to_back_codes: +0.6 (code 1023), +0.45, -0.45, +0.45 V | 2 LSB | 0.3 | | | 85% | schematic, I |
+| power at 10 kS/s, drivers and bias current included | 40 uW (stretch 25) | 22.51 | | | 44% | schematic, I |
+| residue_error, worst of 40 samples, C2 = 1.01 C1 | 0.5 mV | 0.105 (36 of 40) | 0.102 (15 of 40) | 0.403 (40 of 40) | not measured | schematic, I |
+| stage_residue_error, drawn stage | 0.5 mV | 0.384 | 0.353 | 0.213 | 23% | extracted, I |
+| small_input_codes (own row): +-0.6 mV after full scale | 0.5 LSB | 0.114 | 0.114 | 0.114 | 77% | schematic, I |
+| comparator offset after auto-zero, worst of 40 samples | 0.4 mV | 0.133 | 0.227 | 0.117 | 43% | schematic, I |
+| main OTA phase / common-mode margin, least step | 60 / 45 deg | 90.8 / 90.6 | 97.3 / 90.4 | 89.2 / 88.9 | 49% / 98% | schematic, I |
+| hold OTA phase / common-mode margin, least step | 60 / 45 deg | 87.3 / 84.9 | 88.4 / 72.9 | 87.0 / 85.0 | 45% / 62% | schematic, I |
+| start-up to both output common modes within 10 mV | 100 us | 9.1 | 9.1 | 9.1 | 91% | schematic, I |
 
-In run H, 37 of the 120 residue runs stopped with a time step too small, 29 of them at ss_cold and
-8 at tt, so the residue row has no figure for those samples ("32 of 40" counts the samples that gave
-one). The stops come from the main OTA's gain-boost amplifier, whose output is driven to the rail
-while the OTA slews; the residue deck's looser charge tolerance, which halved its run time, made them
-more frequent (Run times). The residue row is unmet at ff_hot (sample 26, 0.575 mV) and stands on the
-pending list.
+In run I, 29 of the 120 residue runs stopped with a time step too small, 25 of them at ss_cold and
+4 at tt, so the residue row has no figure for those samples ("36 of 40" counts the samples that gave
+one) and stands on the pending list. Every sample that ran meets the limit, and at ff_hot all 40
+did, the worst being sample 15 at 0.403 mV. The main OTA's tail of 4 uA settles P2 there, and
+clamps keep its boosters off the rail while it slews, but the stops at ss_cold remain (Run times).
 
-The drawn stage passes DRC (the kit's KLayout deck) and LVS (254 devices, 66 ports), measures
-234.1 x 288.4 um and carries 9,989 fF of extracted wiring. Its extraction misses the stage's residue
-row by a factor of two, so the converter benches keep the stage's schematic for now; both are on
-the pending list. The model rows, the sequencer's bench and the flow are not built yet. The verdict
-of `signoff run` is therefore SIGNOFF OPEN at best, and only SIGNOFF PASS is signed off.
+The drawn stage passes DRC (the kit's KLayout deck) and LVS (265 devices), measures 323.7 x 340.0 um
+and meets the stage's residue row at every corner on its extraction. signoff holds that row open
+because the bench's other cells (bias, hold amplifier and network, phase drivers) are not drawn,
+and the converter benches still simulate the stage's schematic; both are on the pending list. The
+model rows, the sequencer's bench and the flow are not built yet. The verdict of `signoff run` is
+therefore SIGNOFF OPEN at best, and only SIGNOFF PASS is signed off.
 
 The charge model of the switch table (`python3 -m model.table_check`) gives, at 60 dB of gain, 5 mV
 of offset on each OTA and C2 = 1.01 C1, a residue error of 0.055 mV at +-0.45 V and a worst code
