@@ -223,3 +223,13 @@ inside the 90-minute ceiling but still 16 minutes over the 45-minute budget. The
 half of the run-seconds and the conversion decks 38%. The step marks and the 20 ns ceiling of the
 conversion decks are where most of their time points are, and neither can go until the stops are
 understood.
+
+After run I, eight of its stopped residue decks were run again straight in ngspice, eight at once,
+each with one more source of step marks that drives nothing. Marks every 10 ns from 40 to 120 ns
+after each rising edge carried ss_cold samples 1, 11 and 15 past their stops, but samples 1 and 11
+stopped again at 59.3 us, and sample 15 finished (0.057 mV) with 6,282 time points instead of about
+4,970. Marks every 20 ns through the whole warm-up let ss_cold sample 6 and tt sample 4 finish
+(0.031 and 0.025 mV, 6,183 points). Marks through the 30 ns after each reset fall moved the stops
+of ss_cold samples 7 and 13 from 9.1 and 45.4 us to 13.7 and 56.9 us. All three together let ss_cold
+sample 5 finish (0.096 mV) with 7,620 points. So marks move the stops rather than remove them, at
+25 to 50% more time points, and none was adopted.
