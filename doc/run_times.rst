@@ -233,3 +233,12 @@ stopped again at 59.3 us, and sample 15 finished (0.057 mV) with 6,282 time poin
 of ss_cold samples 7 and 13 from 9.1 and 45.4 us to 13.7 and 56.9 us. All three together let ss_cold
 sample 5 finish (0.096 mV) with 7,620 points. So marks move the stops rather than remove them, at
 25 to 50% more time points, and none was adopted.
+
+Every node of ss_cold sample 11 of run I was saved up to its stop at 13.69 us, 57 ns after a rising
+edge. The step before the stop was 16 ns long, from 41 to 57 ns after the edge, and in it the main
+OTA's fold node on the p side rose from 0.23 to 0.42 V while the main and hold boosters' outputs
+fell from 0.45 to 0.35 V and 0.46 to 0.34 V, and the delay nodes of the phase drivers that had just
+turned on fell to -0.04 V. With the 4 uA tail the sinks (3.5 uA a side) can no longer take the whole
+tail, so the fold node can rise far during a slew. A variant whose sinks took the whole tail,
+before the booster clamps, still stopped on ss_cold sample 9 (Residue gain short at ff_hot, third
+round), so a clamp on the fold nodes is the next thing to try on the stops.
