@@ -1,12 +1,25 @@
 residue
-* One recharging cycle from +-0.45 V on the residue stage, hold amplifier and drivers, with C2
-* trimmed 1% above C1. After four periods of warm-up, four chains each sample an input and run one
-* bit cycle with a forced decision: +0.45 V with b = +1 and -0.45 V with b = -1 under test, then
-* 0 V with b = +1 and with b = -1, which give the stage's own reference step. Reset restarts each
-* chain at P1. benches/residue_post.py takes the figures from residue.txt.
+* One recharging cycle from +-0.45 V on the residue stage, hold amplifier and drivers, with the
+* comparator as the stage's load and C2 trimmed 1% above C1. After four periods of warm-up, four
+* chains each sample an input and run one bit cycle with a forced decision: +0.45 V with b = +1 and
+* -0.45 V with b = -1 under test, then 0 V with b = +1 and with b = -1, which give the stage's own
+* reference step. Reset restarts each chain at P1. benches/residue_post.py takes the figures from
+* residue.txt.
 .include cells/residue_stage.sp
-.include cells/control.sp
 .include benches/fixture.sp
+
+* the stage's neighbours, simulated from their schematics
+.include cells/bias_gen.sp
+.include cells/ota_hold.sp
+.include cells/hold_network.sp
+.include cells/comparator.sp
+.include cells/preamp.sp
+.include cells/latch.sp
+.include cells/control.sp
+.include cells/phase_driver.sp
+.include cells/phase_driver_late.sp
+.include cells/tgate.sp
+.include cells/nswitch.sp
 
 * supplies and the 1 uA bench current. The run starts with no operating point (uic), since the
 * switched-capacitor nodes have none, so the quiet nodes start at their nominal levels to cut the
@@ -106,9 +119,9 @@ Cw_hon hon 0 30f
 Cw_ghp ghp 0 10f
 Cw_ghn ghn 0 10f
 
-* comparator input load in place of the comparator
-XLOADP outp 0 cap_cmim w=8.2u l=8.2u
-XLOADN outn 0 cap_cmim w=8.2u l=8.2u
+* the comparator, the stage's load, with its decision left unused
+XCMP vdda 0 outp outn vcm vbcmp az az_b trk trk_b lat lat_b q_unused comparator
+Cq_unused q_unused 0 10f
 
 * C2 one percent above C1, on both sides
 XC2P xstage.xnet.x_p xstage.xnet.b2_p cap_cmim w=2.58u l=2.58u

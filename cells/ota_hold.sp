@@ -15,28 +15,37 @@ XMIN1 foldn inn tail vdda sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd
 XMIN2 foldn inn tail vdda sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ second half of the inn device
 
 * folding sinks, all on the CMFB line
+* Six units a side take the whole 2.5 uA tail with 0.5 uA to spare, so a slew never cuts a cascode
+* off. With 2.25 uA the fold node rose in the P3 slew, the booster reached ground, and ngspice
+* stopped on its recovery.
 XMSP1 foldp cmg vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit sink under CMFB control
 XMSP2 foldp cmg vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit sink under CMFB control
 XMSP3 foldp cmg vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit sink under CMFB control
 XMSP4 foldp cmg vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit sink under CMFB control
-XMSP5 foldp cmg vssa vssa sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half unit: the sinks carry 2.5 units of tail and 2 of top current, so cmg sits at vbn
+XMSP5 foldp cmg vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit sink under CMFB control
+XMSP6 foldp cmg vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit sink under CMFB control
 XMSN1 foldn cmg vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit sink under CMFB control
 XMSN2 foldn cmg vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit sink under CMFB control
 XMSN3 foldn cmg vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit sink under CMFB control
 XMSN4 foldn cmg vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit sink under CMFB control
-XMSN5 foldn cmg vssa vssa sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half unit: the sinks carry 2.5 units of tail and 2 of top current, so cmg sits at vbn
+XMSN5 foldn cmg vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit sink under CMFB control
+XMSN6 foldn cmg vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit sink under CMFB control
 
 * boosted NMOS cascodes
-XMCNP outp gcp foldp vssa sg13_lv_nmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ low Vdsat at 1 uA, small gate load for the booster
-XMCNN outn gcn foldn vssa sg13_lv_nmos w=3u l=1u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ as XMCNP
+XMCNP outp gcp foldp vssa sg13_lv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u $ low Vdsat at 1.75 uA, small gate load for the booster
+XMCNN outn gcn foldn vssa sg13_lv_nmos w=5u l=1u as=1.7p ad=1.7p ps=10.68u pd=10.68u $ as XMCNP
 
 * PMOS sources and cascodes
 XMPP1 topp vbp vdda vdda sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit source, 0.5 uA
 XMPP2 topp vbp vdda vdda sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit source, 0.5 uA
+XMPP3 topp vbp vdda vdda sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit source, 0.5 uA
+XMPP4 topp vbp vdda vdda sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ half unit: 1.75 uA balances six sinks against half the tail
 XMPN1 topn vbp vdda vdda sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit source, 0.5 uA
 XMPN2 topn vbp vdda vdda sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit source, 0.5 uA
-XMCPP outp vbpc topp vdda sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ denser than the bias replica, so the sources keep about 0.18 V
-XMCPN outn vbpc topn vdda sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as XMCPP
+XMPN3 topn vbp vdda vdda sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit source, 0.5 uA
+XMPN4 topn vbp vdda vdda sg13_lv_pmos w=2u l=4u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as XMPP4
+XMCPP outp vbpc topp vdda sg13_lv_pmos w=3.5u l=0.5u as=1.19p ad=1.19p ps=7.68u pd=7.68u $ denser than the bias replica, so the sources keep about 0.18 V
+XMCPN outn vbpc topn vdda sg13_lv_pmos w=3.5u l=0.5u as=1.19p ad=1.19p ps=7.68u pd=7.68u $ as XMCPP
 
 * fold reference
 * The follower runs far denser than the cascode that vbnc is set for, so the fold nodes sit
@@ -46,6 +55,14 @@ XMRS1 fref vbn rs1 vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XMRS2 rs1 vbn rs2 vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ three units in series
 XMRS3 rs2 vbn vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ three units in series
 
+* booster clamp level
+* XMLP and XMLN hold each cascode gate near lmid while the output slews, as in the main OTA.
+XMLT1 lma vbp vdda vdda sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ three units in series, about 0.17 uA
+XMLT2 lmb vbp lma vdda sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ three units in series
+XMLT3 limit vbp lmb vdda sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ three units in series
+XMLDT limit limit lmid vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches the clamps, so they hold at lmid with the whole booster tail
+XMLDB lmid lmid vssa vssa sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ double width, lmid low enough that the clamps stay off in settling
+
 * booster, outp side
 XMBPT1 bmp vbp vdda vdda sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ three units in series, about 0.17 uA
 XMBPT2 bnp vbp bmp vdda sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ three units in series
@@ -54,6 +71,7 @@ XMBPI gcp foldp btp vdda sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.
 XMBPR bdp fref btp vdda sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches XMBPI
 XMBPD bdp bdp vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror diode
 XMBPO gcp bdp vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror output, inverts the fold error
+XMLP vdda limit gcp vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ follower from limit, off above lmid
 
 * booster, outn side
 XMBNT1 bmn vbp vdda vdda sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ three units in series, about 0.17 uA
@@ -63,6 +81,7 @@ XMBNI gcn foldn btn vdda sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.
 XMBNR bdn fref btn vdda sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches XMBNI
 XMBND bdn bdn vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror diode
 XMBNO gcn bdn vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ mirror output, inverts the fold error
+XMLN vdda limit gcn vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as XMLP
 
 * CMFB bank A, senses in cm1 and is refreshed in cm2
 * Bank B runs the other way round, so one bank always drives cmg and the load is the same in both phases.
@@ -114,6 +133,10 @@ cw_bmn bmn vssa 1f
 cw_bnn bnn vssa 1f
 cw_btn btn vssa 1f
 cw_bdn bdn vssa 1f
+cw_lma lma vssa 1f
+cw_lmb lmb vssa 1f
+cw_limit limit vssa 1f
+cw_lmid lmid vssa 1f
 cw_cmg cmg vssa 4f
 cw_ta_p ta_p vssa 1f
 cw_ta_n ta_n vssa 1f

@@ -18,34 +18,44 @@ XMIN1 foldn inn tail vdda sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd
 XMIN2 foldn inn tail vdda sg13_lv_pmos w=10u l=0.5u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ second half of the inn device
 
 * folding sinks, all on the CMFB line
+* A slew steers the whole tail into one fold node. With fewer sinks than tail the cascode cut off,
+* the fold node rose 0.4 V, the booster went to its clamp, and ngspice stopped on the recovery.
 XMSP1 foldp cmg vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit sink under CMFB control
 XMSP2 foldp cmg vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit sink under CMFB control
 XMSP3 foldp cmg vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit sink under CMFB control
 XMSP4 foldp cmg vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit sink under CMFB control
 XMSP5 foldp cmg vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit sink under CMFB control
 XMSP6 foldp cmg vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit sink under CMFB control
-XMSP7 foldp cmg vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ carries the half tail that XMT7 and XMT8 add
+XMSP7 foldp cmg vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit sink under CMFB control
+XMSP8 foldp cmg vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit sink under CMFB control
+XMSP9 foldp cmg vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nine units take the whole 4 uA tail with 0.5 uA to spare, so the cascode never cuts off in a slew
 XMSN1 foldn cmg vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit sink under CMFB control
 XMSN2 foldn cmg vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit sink under CMFB control
 XMSN3 foldn cmg vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit sink under CMFB control
 XMSN4 foldn cmg vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit sink under CMFB control
 XMSN5 foldn cmg vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit sink under CMFB control
 XMSN6 foldn cmg vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit sink under CMFB control
-XMSN7 foldn cmg vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as XMSP7
+XMSN7 foldn cmg vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit sink under CMFB control
+XMSN8 foldn cmg vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ unit sink under CMFB control
+XMSN9 foldn cmg vssa vssa sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as XMSP9
 
 * boosted NMOS cascodes
-XMCNP outp gcp foldp vssa sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ low Vdsat at 1.5 uA, small gate load for the booster
-XMCNN outn gcn foldn vssa sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as XMCNP
+XMCNP outp gcp foldp vssa sg13_lv_nmos w=6.5u l=1u as=2.21p ad=2.21p ps=13.68u pd=13.68u $ low Vdsat at 2.5 uA, small gate load for the booster
+XMCNN outn gcn foldn vssa sg13_lv_nmos w=6.5u l=1u as=2.21p ad=2.21p ps=13.68u pd=13.68u $ as XMCNP
 
 * PMOS sources and cascodes
 XMPP1 topp vbp vdda vdda sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit source, 0.5 uA
 XMPP2 topp vbp vdda vdda sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit source, 0.5 uA
 XMPP3 topp vbp vdda vdda sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit source, 0.5 uA
+XMPP4 topp vbp vdda vdda sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit source, 0.5 uA
+XMPP5 topp vbp vdda vdda sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ five units balance nine sinks against half the tail
 XMPN1 topn vbp vdda vdda sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit source, 0.5 uA
 XMPN2 topn vbp vdda vdda sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit source, 0.5 uA
 XMPN3 topn vbp vdda vdda sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit source, 0.5 uA
-XMCPP outp vbpc topp vdda sg13_lv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ denser than the bias replica, so the sources keep about 0.18 V
-XMCPN outn vbpc topn vdda sg13_lv_pmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ as XMCPP
+XMPN4 topn vbp vdda vdda sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ unit source, 0.5 uA
+XMPN5 topn vbp vdda vdda sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as XMPP5
+XMCPP outp vbpc topp vdda sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u $ denser than the bias replica, so the sources keep about 0.18 V
+XMCPN outn vbpc topn vdda sg13_lv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u $ as XMCPP
 
 * fold reference
 * The follower runs far denser than the cascode that vbnc is set for, so the fold nodes sit

@@ -176,3 +176,82 @@ arithmetic or by a rerun. Finding 11 replaces the fix of finding 6.
      - Each loop step holds the product's networks with each phase as in that step (Loop benches
        loaded from an old switch table). The worst ff_hot residue sample was rerun at reltol 1e-4.
      - ``loop_main`` and ``loop_hold``; the comparison in Run times.
+
+Third round
+-----------
+
+After the residue stage was drawn, the project was read again with the stage's layout and
+extraction, a conversion's residues cycle by cycle on the extraction, and the run-time and failure
+notes, and a further review of the plan and the next pieces of work brought findings 21 to 25.
+Each was checked against the project's files before it was taken.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 30 30 30
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 19
+     - serious
+     - 29 of the 120 residue runs stopped with a time step too small, 25 of them at ss_cold, so the
+       row had no figure for them. Reltol 1e-4 carried schematic runs through but not every
+       extracted one.
+     - The stops came from a cascode cut off in a slew: both OTAs had fewer sinks than tail, and
+       the hold OTA's booster had no clamp (Residue runs stopped by a cascode cut off in a slew).
+       Both OTAs now sink more than their tail, and the hold OTA has the main OTA's clamps. The
+       runs stay at reltol 1e-3, and the step marks, which still carry runs through the drivers'
+       turn-on and the bias start-up, stay.
+     - ``residue_error`` with a figure from each of its 120 runs in the whole run.
+   * - 20
+     - serious
+     - The 40-sample row ran on the schematic, the extracted stage ran once a corner, and the
+       stage's configuration listed the bench's other blocks as cells, so signoff held its row open.
+     - The stage has its layout key in the converter's configuration, so ``residue_error`` and
+       every bench that holds the stage run on its extraction. The stage's own configuration lists
+       only the stage, and the residue deck includes the other blocks as its fixture.
+     - ``residue_error`` on the extraction; ``stage_residue_error`` and the stage configuration's
+       verdict.
+   * - 21
+     - serious
+     - The residue bench loaded the main outputs with 0.1 pF in place of the comparator, whose
+       input is 0.6 pF a side behind its track switches. On the extraction a conversion's first
+       cycle lay 1.1 mV above its later cycles' line while the bench read 0.23 to 0.40 mV.
+     - The bench loads the stage with the comparator itself (Comparator as the residue bench's
+       load).
+     - ``residue_error``; the comparison of the bench with a conversion's first cycle in that note.
+   * - 22
+     - serious
+     - Rows already met could lose their figures on the extraction, and one stopped residue run
+       fails CI once the row leaves the pending list.
+     - The ss_cold conversions, start-up and residue samples ran on the extraction before the
+       whole run. Start-up failed there, because the CMFB capacitor tracks coupled one bank's
+       storage plate to the other bank's sense plate, and the banks now sit in a row each.
+     - ``dc_codes``, ``back_to_back_codes``, ``power``, the four loop margins,
+       ``comparator_offset``, ``startup`` and ``small_input_codes`` in the whole run.
+   * - 23
+     - serious
+     - The residue row on the extraction and the conversions on the extraction add about 100
+       CPU-minutes, and ``conversion_typ`` comes close to signoff's 30 minutes for one run when
+       loaded.
+     - ``conversion_typ`` has signoff's ``minutes`` key with its reason. The residue row stays at
+       reltol 1e-3, which every run now finishes at.
+     - The whole run's wall and CPU time in Run times.
+   * - 24
+     - serious
+     - The residue allocation summed to 0.50 mV with no wiring line, and an unsigned wiring
+       budget would let a negative share pass.
+     - A signed allocation per corner with a wiring line, aimed at 0.4 mV worst of 40 samples,
+       and an own stretch row at 0.4 mV on the same runs.
+     - ``residue_error_margin`` (stretch) in the converter's configuration; the wiring budget
+       note.
+   * - 25
+     - moderate
+     - The wiring terms of the first draft left out plates to outputs, plates to ground and the
+       CMFB capacitor plates, and the converter model read no wiring at all.
+     - The charge model reads every capacitor of the extracted netlist that signoff simulates,
+       grouped by the nets it joins.
+     - The wiring budget note's reproduction of the change that the extraction makes to the
+       residue error and to g Vref, and ``tests/test_wiring.py``.

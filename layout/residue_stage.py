@@ -329,7 +329,8 @@ def main():
     ota_n = [d for d in devices if d["model"] == "sg13_lv_nmos" and d["name"].startswith("xota/")]
     ota_p = [d for d in devices if d["model"] == "sg13_lv_pmos" and d["name"].startswith("xota/")]
 
-    # matched orders: input pair ABBA inside the tail, sinks and sources interleaved, CMFB banks ABBA
+    # matched orders: input pair ABBA inside the tail, sinks and sources interleaved, and a CMFB
+    # bank a row, so that no track of one bank runs under the other bank's plates
     def ordered(found, names):
         by_name = {d["name"].split("/")[-1]: d for d in found}
         chosen = [by_name.pop(name) for name in names if name in by_name]
@@ -341,15 +342,17 @@ def main():
     by_name = {d["name"].split("/")[-1]: d for d in ota_p}
     input_pair = [by_name[name] for name in pair if name in by_name]
     ota_p = ordered([d for d in ota_p if d not in input_pair],
-                    ["xmpp1", "xmpn1", "xmpn2", "xmpp2", "xmpp3", "xmpn3", "xmcpp", "xmcpn",
+                    ["xmpp1", "xmpn1", "xmpn2", "xmpp2", "xmpp3", "xmpn3", "xmpn4", "xmpp4", "xmpp5", "xmpn5",
+                     "xmcpp", "xmcpn",
                      "xmbpt1", "xmbpt2", "xmbpt3", "xmbpi", "xmbpr", "xmbnr", "xmbni", "xmbnt3", "xmbnt2", "xmbnt1",
                      "xmlt1", "xmlt2", "xmlt3",
                      "xsapp", "xsbpp", "xsbnp", "xsanp", "xrapp", "xrbpp", "xrbnp", "xranp"])
     ota_n = ordered(ota_n, ["xmsp1", "xmsn1", "xmsn2", "xmsp2", "xmsp3", "xmsn3", "xmsn4", "xmsp4", "xmsp5", "xmsn5",
-                            "xmsn6", "xmsp6", "xmsp7", "xmsn7", "xmcnp", "xmcnn", "xmrf", "xmrs1", "xmrs2", "xmrs3",
+                            "xmsn6", "xmsp6", "xmsp7", "xmsn7", "xmsn8", "xmsp8", "xmsp9", "xmsn9",
+                            "xmcnp", "xmcnn", "xmrf", "xmrs1", "xmrs2", "xmrs3",
                             "xmbpd", "xmbpo", "xmlp", "xmldt", "xmldb", "xmln", "xmbno", "xmbnd",
                             "xsapn", "xsbpn", "xsbnn", "xsann", "xsag", "xsbg", "xrapn", "xrbpn", "xrbnn", "xrann", "xrag", "xrbg"])
-    cmfb_caps = ordered(cmfb_caps, ["xcap", "xcbp", "xcbn", "xcan"])
+    cmfb_caps = ordered(cmfb_caps, ["xcap", "xcan", "xcbp", "xcbn"])
     summing = {d["nets"][0] for d in capacitors}
 
     # Plates and outputs get a wide pitch on the bus and a free track on each side in the channels.
@@ -556,6 +559,9 @@ def main():
             if net in trunked:
                 xs.append(bus_x(column_of[net]))
             left, right = min(xs), max(xs)
+            # a stub that lands next to its trunk still needs the least metal area
+            if right - left < 0.2:
+                left, right = (left + right) / 2 - 0.1, (left + right) / 2 + 0.1
             drawing.box(layer, left - 0.2, track - TRACK / 2, right + 0.2, track + TRACK / 2)
             for x in xs:
                 if (net in trunked and x == bus_x(column_of[net])) or (net in summing and x == spine_of[net]):

@@ -35,3 +35,6 @@ Each note gives what was seen, its cause and the fix.
    loop_loads
    residue_gain
    small_input_decision
+   slew_stops
+   comparator_load
+   cmfb_bank_coupling
