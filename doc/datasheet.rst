@@ -6,8 +6,9 @@ power-management chip on IHP SG13G2. It takes a +-0.5 V differential input aroun
 reference (vrefp 0.80 V, vrefn 0.30 V, vcm 0.55 V), a 1 uA bias current and a 440 kHz clock, and
 gives an offset-binary word every 44 clock periods. Nothing is trimmed.
 
-Every figure on this page comes from the schematic (no layout is drawn yet) and names the run that
-made it.
+Every figure on this page names the run that made it and its source. "Extracted" simulates the
+residue stage (main OTA, CMFB, capacitors and switches) from its layout, with the other blocks on
+their schematics.
 
 Pins
 ----
@@ -42,26 +43,29 @@ next conversion is unaffected.
 Characteristics
 ---------------
 
-Figures are from the schematic, all from run I (the whole CI run on a clean clone of commit
-b0a321c). The residue error counts the samples that gave a figure (36, 15 and 40 of 40), and the
-README's Results says why the others have none.
+Figures are from run J (the whole CI run on a clean clone of commit b79e24d).
 
-============================================== ========== ======== ======== ======== =====
-parameter                                      limit      tt       ss_cold  ff_hot   run
-============================================== ========== ======== ======== ======== =====
+============================================== ========== ======== ======== ======== ========= =====
+parameter                                      limit      tt       ss_cold  ff_hot   source    run
+============================================== ========== ======== ======== ======== ========= =====
 resolution                                     10 bits
 conversion rate (440 kHz clock, 44 periods)    10 kS/s
-code error, DC inputs from -0.45 to +0.45 V    2 LSB      0.5      0.5      0.5      I
-code error after a +0.6 V overrange            2 LSB      0.3                        I
-code error of +-0.6 mV after full scale        0.5 LSB    0.114    0.114    0.114    I
-analog supply power at 10 kS/s                 40 uW      22.51                      I
-residue error, worst of 40 samples             0.5 mV     0.105    0.102    0.403    I
-comparator offset, worst of 40 samples         0.4 mV     0.133    0.227    0.117    I
-main OTA phase margin                          60 deg     90.8     97.3     89.2     I
-hold OTA phase margin                          60 deg     87.3     88.4     87.0     I
-common-mode loop margin, least of both OTAs    45 deg     84.9     72.9     85.0     I
-start-up after the supply reaches 90%          100 us     9.1      9.1      9.1      I
-============================================== ========== ======== ======== ======== =====
+code error, DC inputs from -0.45 to +0.45 V    2 LSB      0.7      0.7      0.7      extracted J
+code error after a +0.6 V overrange            2 LSB      0.7                        extracted J
+code error of +-0.6 mV after full scale        0.5 LSB    0.114    0.114    0.114    extracted J
+analog supply power at 10 kS/s                 40 uW      26.96                      extracted J
+residue error, worst of 40 samples             0.5 mV     0.672    0.606    0.629    extracted J
+comparator offset, worst of 40 samples         0.4 mV     0.133    0.227    0.117    schematic J
+main OTA phase margin                          60 deg     90.8     97.3     89.2     schematic J
+hold OTA phase margin                          60 deg     87.2     88.1     86.9     schematic J
+common-mode loop margin, least of both OTAs    45 deg     82.8     68.6     83.0     schematic J
+start-up after the supply reaches 90%          100 us     9.1      9.1      9.1      extracted J
+============================================== ========== ======== ======== ======== ========= =====
+
+The residue error misses its limit on the drawn stage at every corner. The wiring makes the
+recharge about 0.07% high, and couplings from the main OTA's input to the replica top plates let
+the OTA's offset through predictive CDS (Wiring budget of the residue stage). The code errors of
+the same stage stay within 0.7 LSB at every corner.
 
 The reference charge is drawn from the bench reference and is not part of the power figure.
 
@@ -83,7 +87,9 @@ capacitors changed the following.
   disturbing C2, and C_me stays in series from S2 through S4 because S4 is a second full charge
   transfer. Both were found in review, see the design review table.
 - OTA gain. The sg13_lv NMOS has an intrinsic gain of only 20 to 48, so the folded cascodes have
-  gain-boosted NMOS cascodes to reach 60 dB over +-0.25 V a side at 1.08 V.
+  gain-boosted NMOS cascodes to reach 60 dB over +-0.25 V a side at 1.08 V. Their fold nodes sink
+  more current than the tail, so a slew never cuts a cascode off, and the boosters are clamped,
+  because a booster that reaches ground takes over 100 ns to recover.
 - Switches. At ss, 1.08 V, -40 C a minimum switch barely conducts at mid-rail. Every switch on a
   0.30 to 0.80 V node is a 6/0.13 um CMOS pair (15.7 kOhm worst there). Nodes near vcmi use a
   0.5/0.13 um NMOS, small for its charge.

@@ -242,3 +242,47 @@ turned on fell to -0.04 V. With the 4 uA tail the sinks (3.5 uA a side) can no l
 tail, so the fold node can rise far during a slew. A variant whose sinks took the whole tail,
 before the booster clamps, still stopped on ss_cold sample 9 (Residue gain short at ff_hot, third
 round), so a clamp on the fold nodes is the next thing to try on the stops.
+
+Residue row on the extracted stage
+----------------------------------
+
+Since commit b79e24d every bench that holds the residue stage simulates its extraction, and the
+residue deck holds the comparator as the stage's load. The runs that stopped were traced to a
+cascode cut off in a slew (Residue runs stopped by a cascode cut off in a slew), and with both OTAs
+sinking more than their tail all 16 ss_cold samples of ``signoff sim signoff/jalcyc.toml residue
+--corner ss_cold --samples 16`` finished at reltol 1e-3, then all 40, then every one of the 120 runs
+of run J. The row therefore stays at reltol 1e-3, and no recorded run needs 1e-4.
+
+The two sets of step marks were tried out of the residue deck on the same 40 ss_cold samples.
+Of the 35 runs that ended before the trial was stopped, 14 stopped with a time step too small,
+every one 17 to 25 ns after a rising edge, where the drivers turn on, or 1.40 to 1.45 us into the
+run, while the bias network starts. Both sets of marks stay. The node shunts and the charge
+tolerance stay too, since no run was made without them.
+
+Run J is ``bash .ci/run`` on a clean clone of commit b79e24d in a sibling folder, with an empty
+HOME, the stock ngspice and 8 cores. For about 35 of its minutes two single-bench simulations of
+the wiring budget note shared the machine (ten runs on eight cores). It ended with exit code 0
+after 42.7 minutes (2561 s), with 287 CPU-minutes (17,238 s user and 46 s system), SIGNOFF OPEN
+on the converter's configuration and SIGNOFF PASS on the stage's. signoff's spec check took
+2503 s. A residue run took 5,000 time points on average and a DC conversion 10,422.
+
+One run of each bench, each ``signoff sim signoff/jalcyc.toml BENCH --corner tt`` with one input
+or two samples, two at a time on the otherwise idle machine (``/usr/bin/time``, commit b79e24d with
+the model files of the wiring note, which no bench reads):
+
+============== ============== ========== ==========
+bench          run            wall (s)   CPU (s)
+============== ============== ========== ==========
+conversion_typ four inputs     630        629
+small_inputs   +0.6 mV         315        315
+conversion     +0.2 V          166        166
+residue        sample 1 of 2   77         77
+startup                        71         71
+loop_main                      37         37
+loop_hold                      18         19
+comparator     sample 1 of 2   9          9
+============== ============== ========== ==========
+
+The residue and comparator figures are half of a run of two samples one after the other, since
+``signoff sim`` takes no single sample. Every run but conversion_typ stays under 10 minutes alone,
+and conversion_typ keeps its four conversions in one run with signoff's ``minutes`` key.

@@ -56,12 +56,14 @@ ff_hot, the lowest corner.
 Checks
 ------
 
-With the fix, the same command ran ss_cold samples 1 to 16 to the end. The added devices change
-every later mismatch draw, so the samples are the same seeds but other draws.
+With the fix, the same command ran ss_cold samples 1 to 16 to the end, and then all 40 ss_cold
+samples. In run J (the README's Results) every one of the 120 residue runs finished at reltol
+1e-3, with about 5,000 time points each. The added devices change every later mismatch draw, so
+the samples are the same seeds but other draws.
 
 The step marks were then tried out of the residue deck (the fixture's marks through the drivers'
-turn-on and the start-up marks), with the same samples. 14 of 38 ss_cold runs stopped, every one
-17 to 25 ns after a rising edge, where the drivers turn on, or 1.40 to 1.45 us into the run, while
-the bias network starts. These are the stops that the two sets of marks were added for, and they
-are not slew stops, so both sets stay. The node shunts and the charge tolerance stay as well,
-because no run was made without them.
+turn-on and the start-up marks) on the 40 ss_cold samples. Of the 35 runs that ended before the
+trial was stopped, 14 stopped, every one 17 to 25 ns after a rising edge, where the drivers turn
+on, or 1.40 to 1.45 us into the run, while the bias network starts. These are the stops that the
+two sets of marks were added for, and they are not slew stops, so both sets stay. The node shunts
+and the charge tolerance stay as well, because no run was made without them.

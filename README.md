@@ -44,42 +44,49 @@ the documentation, under Jalcyc switch table.
 
 ## Results
 
-Every figure below comes from one run, "run I": the whole `.ci/run` on a clean clone of commit
-b0a321c, with the stock ngspice, as CI runs it (wall time under Run times in the documentation).
-Figures marked "schematic" simulate the cells' schematics with the kit's models and junction areas;
-since the residue stage's wire loads left its cells for its layout, those benches carry no wire
-load on the stage. "Extracted" is the drawn residue stage from its layout, with its neighbours on
-the schematic. Margin is against the limit.
+Every figure below comes from one run, "run J": the whole `.ci/run` on a clean clone of commit
+b79e24d, with the stock ngspice, as CI runs it (wall and CPU time under Run times in the
+documentation). "Extracted" means that the residue stage (main OTA, CMFB, capacitors and switches)
+is simulated from its layout's extraction, with the hold amplifier, comparator, bias and drivers
+on their schematics. "Schematic" simulates the cells' schematics with the kit's models, junction
+areas and estimated wire loads. Margin is against the limit.
 
 | row | limit | tt | ss_cold | ff_hot | least margin | source, run |
 |---|---|---|---|---|---|---|
-| dc_codes: code error, DC inputs -0.45, -0.1, 0, 0.2, 0.45 V | 2 LSB | 0.5 | 0.5 | 0.5 | 75% | schematic, I |
-| back_to_back_codes: +0.6 (code 1023), +0.45, -0.45, +0.45 V | 2 LSB | 0.3 | | | 85% | schematic, I |
-| power at 10 kS/s, drivers and bias current included | 40 uW (stretch 25) | 22.51 | | | 44% | schematic, I |
-| residue_error, worst of 40 samples, C2 = 1.01 C1 | 0.5 mV | 0.105 (36 of 40) | 0.102 (15 of 40) | 0.403 (40 of 40) | not measured | schematic, I |
-| stage_residue_error, drawn stage | 0.5 mV | 0.384 | 0.353 | 0.213 | 23% | extracted, I |
-| small_input_codes (own row): +-0.6 mV after full scale | 0.5 LSB | 0.114 | 0.114 | 0.114 | 77% | schematic, I |
-| comparator offset after auto-zero, worst of 40 samples | 0.4 mV | 0.133 | 0.227 | 0.117 | 43% | schematic, I |
-| main OTA phase / common-mode margin, least step | 60 / 45 deg | 90.8 / 90.6 | 97.3 / 90.4 | 89.2 / 88.9 | 49% / 98% | schematic, I |
-| hold OTA phase / common-mode margin, least step | 60 / 45 deg | 87.3 / 84.9 | 88.4 / 72.9 | 87.0 / 85.0 | 45% / 62% | schematic, I |
-| start-up to both output common modes within 10 mV | 100 us | 9.1 | 9.1 | 9.1 | 91% | schematic, I |
+| dc_codes: code error, DC inputs -0.45, -0.1, 0, 0.2, 0.45 V | 2 LSB | 0.7 | 0.7 | 0.7 | 65% | extracted, J |
+| back_to_back_codes: +0.6 (code 1023), +0.45, -0.45, +0.45 V | 2 LSB | 0.7 | | | 65% | extracted, J |
+| power at 10 kS/s, drivers and bias current included | 40 uW (stretch 25) | 26.96 | | | 33% | extracted, J |
+| residue_error, worst of 40 samples, C2 = 1.01 C1 | 0.5 mV | 0.672 | 0.606 | 0.629 | unmet | extracted, J |
+| stage_residue_error, drawn stage, nominal | 0.5 mV | 0.330 | 0.304 | 0.191 | 34% | extracted, J |
+| small_input_codes (own row): +-0.6 mV after full scale | 0.5 LSB | 0.114 | 0.114 | 0.114 | 77% | extracted, J |
+| comparator offset after auto-zero, worst of 40 samples | 0.4 mV | 0.133 | 0.227 | 0.117 | 43% | schematic, J |
+| main OTA phase / common-mode margin, least step | 60 / 45 deg | 90.8 / 90.2 | 97.3 / 86.0 | 89.2 / 88.4 | 49% / 91% | schematic, J |
+| hold OTA phase / common-mode margin, least step | 60 / 45 deg | 87.2 / 82.8 | 88.1 / 68.6 | 86.9 / 83.0 | 45% / 53% | schematic, J |
+| start-up to both output common modes within 10 mV | 100 us | 9.1 | 9.1 | 9.1 | 91% | extracted, J |
 
-In run I, 29 of the 120 residue runs stopped with a time step too small, 25 of them at ss_cold and
-4 at tt, so the residue row has no figure for those samples ("36 of 40" counts the samples that gave
-one) and stands on the pending list. Every sample that ran meets the limit, and at ff_hot all 40
-did, the worst being sample 15 at 0.403 mV. The main OTA's tail of 4 uA settles P2 there, and
-clamps keep its boosters off the rail while it slews, but the stops at ss_cold remain (Run times).
+Every one of the 120 residue runs gave a figure. The row misses its limit at every corner on the
+extracted stage: 5, 3 and 2 of the 40 samples at tt, ss_cold and ff_hot are over 0.5 mV, and 13, 11
+and 5 over the project's own 0.4 mV stretch row. The error has two parts. The wiring makes the
+recharge about 0.07% high, about 0.28 mV at +-0.45 V at tt and ss_cold in every sample, and
+couplings from the main OTA's input to the replica top plates let the OTA's offset through
+predictive CDS, which spreads the samples with a sigma of 0.11 to 0.16 mV. The note Wiring budget
+of the residue stage gives both, with the budget that the next layout round is drawn to, and the
+row stands on the pending list. On the schematic the same row's worst was 0.105, 0.102 and
+0.403 mV in run I, where 29 of its runs stopped. The stops came from a cascode cut off in a slew,
+and both OTAs now sink more than their tail (Residue runs stopped by a cascode cut off in a slew),
+which costs 4.4 uW of the 26.96 uW.
 
-The drawn stage passes DRC (the kit's KLayout deck) and LVS (265 devices), measures 323.7 x 340.0 um
-and meets the stage's residue row at every corner on its extraction. signoff holds that row open
-because the bench's other cells (bias, hold amplifier and network, phase drivers) are not drawn,
-and the converter benches still simulate the stage's schematic; both are on the pending list. The
-model rows, the sequencer's bench and the flow are not built yet. The verdict of `signoff run` is
-therefore SIGNOFF OPEN at best, and only SIGNOFF PASS is signed off.
+The drawn stage passes DRC (the kit's KLayout deck) and LVS (273 devices), measures 336.5 x
+340.5 um, and its own configuration ends SIGNOFF PASS in run J. The model rows, the sequencer's bench
+and the flow are not built yet, so the verdict of `signoff run signoff/jalcyc.toml` is SIGNOFF OPEN,
+and only SIGNOFF PASS is signed off.
 
 The charge model of the switch table (`python3 -m model.table_check`) gives, at 60 dB of gain, 5 mV
 of offset on each OTA and C2 = 1.01 C1, a residue error of 0.055 mV at +-0.45 V and a worst code
-error of 0.585 LSB over 401 DC inputs.
+error of 0.585 LSB over 401 DC inputs. With the wiring of the extraction (`python3 -m
+model.wiring`) it reproduces the change that the extraction makes to the residue bench at tt
+within 0.05 mV when started from the bench's start-up, and the converter's reference step in a
+conversion within 0.03 mV.
 
 ## Tools
 
