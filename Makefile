@@ -38,17 +38,17 @@ unit:
 
 test: cosim walk unit
 
-# One transistor conversion of a DC input, for example make convert VIN=0.2
-convert: cosim
+# One transistor conversion of a DC input on the drawn stage, for example make convert VIN=0.2
+convert: cosim layout
 	$(SIGNOFF) sim $(CONFIG) conversion --corner $(CORNER) --at vin=$(VIN) --out build/convert
 
 # Datasheet plots (doc/img), from one conversion at tt. The sim exits non-zero while the model's
 # half of the conversion bench is missing, so its status is left to the plot script.
-plots: cosim
+plots: cosim layout
 	-$(SIGNOFF) sim $(CONFIG) conversion --corner tt --at vin=0.2 --out build/convert
 	$(PYTHON) doc/plots.py build/convert
 
-sim: cosim
+sim: cosim layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim_$(BENCH)
 
 # Every configuration in signoff/, the drawn residue stage's included; the GDS is built, never committed.
@@ -81,5 +81,5 @@ layout:
 CROSSINGS_OUT ?= build/crossings
 CROSSINGS_JOBS ?= 1
 .PHONY: crossings
-crossings: cosim
+crossings: cosim layout
 	CROSSINGS_JOBS=$(CROSSINGS_JOBS) bash crossings/run.sh $(CROSSINGS_OUT)

@@ -1,9 +1,4 @@
-"""First recharging cycle of a DC conversion, read as the residue deck reads its chains.
-
-python3 benches/first_cycle.py RUN_FOLDER [--reference REF_STEP_V] [--conversion N] prints V(1) at the
-end of P4, V(2) at the end of the first S4 and, given the residue deck's reference step, the cycle's
-residue error, for the Nth conversion of the run (1 by default).
-"""
+"""First recharging cycle of a DC conversion, read as the residue deck reads its chains."""
 import argparse
 import os
 import sys

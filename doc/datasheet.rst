@@ -105,5 +105,6 @@ Plots
 
 .. image:: img/conversion_tt.png
 
-Two back-to-back conversions of vin = 0.2 V at tt: the main and hold OTA outputs (differential)
-and the comparator output, from ``make plots`` (one run of the conversion bench, schematic).
+A conversion of vin = 0.2 V at tt from power-up: the main and hold OTA outputs (differential) and
+the comparator output, from ``make plots`` (one run of the conversion bench at commit 76dd980,
+residue stage extracted). The word (717) appears with valid at the end.

@@ -28,7 +28,7 @@ def conversion(path, target):
     axes[1].set_ylabel("V")
     axes[1].legend(loc="upper left")
     axes[1].grid(alpha=0.3)
-    figure.suptitle("Two conversions of vin = 0.2 V at tt (schematic)")
+    figure.suptitle("A conversion of vin = 0.2 V at tt (residue stage extracted)")
     figure.tight_layout()
     figure.savefig(target, dpi=80)
 

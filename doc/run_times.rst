@@ -286,3 +286,10 @@ comparator     sample 1 of 2   9          9
 The residue and comparator figures are half of a run of two samples one after the other, since
 ``signoff sim`` takes no single sample. Every run but conversion_typ stays under 10 minutes alone,
 and conversion_typ keeps its four conversions in one run with signoff's ``minutes`` key.
+
+Run K is ``bash .ci/run`` on a clean clone of commit 76dd980 in the same way, with nothing else
+on the machine. It ended with exit code 0 after 37.8 minutes (2266 s), with 280 CPU-minutes
+(16,784 s user and 41 s system), SIGNOFF OPEN on the converter's configuration and SIGNOFF PASS on
+the stage's, and every figure of signoff's report equal to run J's. signoff's spec check took
+2218 s. That leaves 37 minutes of the 75 recorded for this stage of the work, and the model's runs
+have 52 minutes to the 90-minute ceiling.

@@ -45,8 +45,8 @@ the documentation, under Jalcyc switch table.
 ## Results
 
 Every figure below comes from one run, "run J": the whole `.ci/run` on a clean clone of commit
-b79e24d, with the stock ngspice, as CI runs it (wall and CPU time under Run times in the
-documentation). "Extracted" means that the residue stage (main OTA, CMFB, capacitors and switches)
+b79e24d, with the stock ngspice, as CI runs it. Run K, the same on commit 76dd980, gave every
+figure again in 37.8 minutes (wall and CPU time of both under Run times in the documentation). "Extracted" means that the residue stage (main OTA, CMFB, capacitors and switches)
 is simulated from its layout's extraction, with the hold amplifier, comparator, bias and drivers
 on their schematics. "Schematic" simulates the cells' schematics with the kit's models, junction
 areas and estimated wire loads. Margin is against the limit.
@@ -106,9 +106,10 @@ make check                  # short tests, walking-one deck, then signoff run on
 make crossings              # each block's shortest bench at the crossings, outside CI
 ```
 
-`make convert` takes about 5 minutes on one core with the stock ngspice. It prints the code, then
-exits non-zero because the model's half of the conversion bench (model_agreement) is not built
-yet. `make check` is what CI runs; its time on 8 cores is under Run times in the documentation.
+`make convert` draws the residue stage, then simulates one conversion on its extraction, which
+takes about 3 minutes on one core with the stock ngspice (166 s at tt, Run times). It prints the
+code, then exits non-zero because the model's half of the conversion bench (model_agreement) is
+not built yet. `make check` is what CI runs; its time on 8 cores is under Run times in the documentation.
 `make sim BENCH=residue CORNER=ff_hot` runs one bench at one corner.
 
 ## Layout of the repository
@@ -118,7 +119,7 @@ yet. `make check` is what CI runs; its time on 8 cores is under Run times in the
 | cells/ | one subcircuit a file |
 | rtl/ | sequencer and its d_cosim wrapper |
 | benches/ | ngspice decks and their post-processing |
-| model/ | switch table, ideal-switch charge model, waveform measurements |
+| model/ | switch table, ideal-switch charge model with the extraction's wiring, waveform measurements |
 | layout/ | klayout.db script of the residue stage |
 | crossings/ | corners of the crossings and the script that runs them |
 | signoff/ | the converter's and the drawn stage's configurations, copied limits, pending list |
