@@ -32,8 +32,8 @@ the same deck, two conversions back to back, the second               0.322
 
 The step settings (a 50 ns step ceiling, charge tolerance 1e-12 and node shunts against the
 conversion deck's 20 ns and defaults) move the first cycle by 0.004 mV. The first conversion after
-power-up starts before the CDS capacitors and the CMFB banks hold the charges of a previous
-conversion, so its first cycle reads 0.19 mV above the bench. The bench's chains always follow a
+power-up is the only one whose CDS capacitors and CMFB banks do not start from a previous
+conversion, and its first cycle reads 0.19 mV above the bench. The bench's chains always follow a
 warm-up conversion, like the second conversion of a run, and there the two agree within 0.071 mV.
 The converter's later cycles lie on a reference step of 499.35 to 499.63 mV, close to the bench's
 499.66 mV.
