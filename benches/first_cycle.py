@@ -3,26 +3,15 @@ import argparse
 import os
 import sys
 
-import numpy as np
-
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from model import measure  # noqa: E402
 
 PERIOD = 2.2727e-6
-LEAD = 40e-9
-CONVERSION = 44
-
-# The sequencer leaves reset in P1, so P4 ends on the fourth rising edge and the first S4 on the eighth.
-P4_END = 4
-S4_END = 8
 
 
 def first_cycle(time, residue, conversion=1):
-    """V(1) and V(2) of the given conversion of a run that starts in P1."""
-    edges = np.array([P4_END, S4_END]) + (conversion - 1) * CONVERSION
-    if edges[-1] * PERIOD > time[-1]:
-        raise measure.MeasureError(f"the run ends before conversion {conversion} does its first cycle")
-    return measure.value_at(time, residue, edges * PERIOD - LEAD)
+    """V(1) and V(2) of the given conversion."""
+    return measure.conversion_residues(time, residue, PERIOD, 2, conversion)
 
 
 def main():

@@ -129,6 +129,16 @@ def settle_time(table, supply, window=10e-3, hold=0.0):
     return settled - ready[0], worst[-1]
 
 
+def conversion_residues(time, residue, period, count, conversion=1, lead=40e-9, length=44):
+    """V(1) to V(count) of a conversion in a run whose sequencer leaves reset in P1: V(1) is read
+    lead before the edge that ends P4 (the fourth) and each later V(k) before the edge that ends an S4,
+    every four edges. conversion counts the conversions of the run from 1, length periods each."""
+    moments = period * ((conversion - 1) * length + 4 * np.arange(1, count + 1)) - lead
+    if moments[-1] > time[-1]:
+        raise MeasureError(f"the run ends before V({count}) of conversion {conversion}")
+    return value_at(time, residue, moments)
+
+
 def residue_errors(time, residue, period, chains, first=8, lead=40e-9, chain_periods=8):
     """Residue error of each chain under test, in V, from a run of back-to-back chains of P1 to P4
     and S1 to S4, the first starting after first periods. chains gives the decision b of each

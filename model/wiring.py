@@ -429,12 +429,9 @@ def bench_conversion(folder):
     try:
         data = measure.read_table(found[0])
         residue = measure.column(data, "v(xdut.outp)") - measure.column(data, "v(xdut.outn)")
+        return measure.conversion_residues(data["time"], residue, PERIOD, cm.BITS, lead=LEAD)
     except measure.MeasureError as error:
         raise WiringError(f"{found[0]}: {error}") from None
-    moments = PERIOD * (4 + 4 * np.arange(cm.BITS)) - LEAD
-    if moments[-1] > data["time"][-1]:
-        raise WiringError(f"{found[0]}: the run ends before the tenth residue")
-    return measure.value_at(data["time"], residue, moments)
 
 
 # sensitivities and budget

@@ -156,3 +156,14 @@ def test_settle_time_needs_the_hold():
 def test_settle_time_never_settled_fails():
     with pytest.raises(measure.MeasureError, match="still"):
         measure.settle_time(startup_table(20e-6, final_offset=0.02), SUPPLY)
+
+
+def test_conversion_residues_read_the_ends_of_p4_and_each_s4():
+    # one level a period; V(k) must come from period 4k - 1 of the conversion asked for
+    period = 2.2727e-6
+    time = np.linspace(0, 88 * period, 88 * 100 + 1)
+    residue = np.floor(time / period) * 1e-3
+    found = measure.conversion_residues(time, residue, period, 10, conversion=2)
+    assert found == pytest.approx((44 + 4 * np.arange(1, 11) - 1) * 1e-3)
+    with pytest.raises(measure.MeasureError, match="V\\(10\\) of conversion 3"):
+        measure.conversion_residues(time, residue, period, 10, conversion=3)
