@@ -8,7 +8,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from model import measure  # noqa: E402
+from benches import measure  # noqa: E402
 
 PERIOD = 2.2727e-6
 BACK_TO_BACK = [0.6, 0.45, -0.45, 0.45]

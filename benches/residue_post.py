@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from model import measure  # noqa: E402
+from benches import measure  # noqa: E402
 
 PERIOD = 2.2727e-6
 WARM_UP = 4

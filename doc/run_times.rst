@@ -295,7 +295,7 @@ the stage's, and every figure of signoff's report equal to run J's. signoff's sp
 have 52 minutes to the 90-minute ceiling.
 
 Run L is the same on commit 36aef08, which moved the reading of a conversion's residues into
-``model/measure.py``, with nothing else on the machine. It ended with exit code 0 after 40.9
+``model/measure.py`` (since moved to ``benches/measure.py``), with nothing else on the machine. It ended with exit code 0 after 40.9
 minutes (2453 s), with 306 CPU-minutes (18,344 s user and 47 s system), the same verdicts, and
 every figure equal to runs J and K. The 3-minute difference from run K came from the machine, as
 no bench changed.

@@ -10,7 +10,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from model import charge_model as cm
-from model import measure
+from benches import measure
 from model import switch_table as table
 
 FEMTO = 1e-15

@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
 import first_cycle  # noqa: E402
-from model import measure  # noqa: E402
+from benches import measure  # noqa: E402
 
 PERIOD = first_cycle.PERIOD
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))

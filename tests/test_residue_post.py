@@ -4,7 +4,7 @@ import sys
 import numpy as np
 import pytest
 
-from model import measure
+from benches import measure
 
 PERIOD = 2.2727e-6
 ROOT = __import__("os").path.dirname(__import__("os").path.dirname(__import__("os").path.abspath(__file__)))
