@@ -38,14 +38,15 @@ unit:
 
 test: cosim walk unit
 
-# One transistor conversion of a DC input on the drawn stage, for example make convert VIN=0.2
+# One transistor conversion of a DC input on the drawn stage, then the model's code for the same
+# input and netlist, for example make convert VIN=0.2
 convert: cosim layout
+	@echo "convert: one transistor conversion of vin = $(VIN) V at $(CORNER), residue stage extracted, then the model's code; about 3 minutes"
 	$(SIGNOFF) sim $(CONFIG) conversion --corner $(CORNER) --at vin=$(VIN) --out build/convert
 
-# Datasheet plots (doc/img), from one conversion at tt. The sim exits non-zero while the model's
-# half of the conversion bench is missing, so its status is left to the plot script.
+# Datasheet plots (doc/img), from one conversion at tt and from the model
 plots: cosim layout
-	-$(SIGNOFF) sim $(CONFIG) conversion --corner tt --at vin=0.2 --out build/convert
+	$(SIGNOFF) sim $(CONFIG) conversion --corner tt --at vin=0.2 --out build/convert
 	$(PYTHON) doc/plots.py build/convert
 
 sim: cosim layout

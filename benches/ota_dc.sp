@@ -143,7 +143,7 @@ let mvod = v(mop)-v(mon)
 let hvod = v(hop)-v(hon)
 let mgain = abs(deriv(mvod)/deriv(v(mvid)))
 let hgain = abs(deriv(hvod)/deriv(v(hvid)))
-let outside = abs(v(target)) > 0.5001
+let outside = abs(v(target)) gt 0.5001
 let mgmin = vecmin(mgain+1e9*outside)
 let hgmin = vecmin(hgain+1e9*outside)
 let mspan = vecmax(mvod)-vecmin(mvod)

@@ -9,6 +9,14 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from benches import measure  # noqa: E402
+from model import switch_table as table  # noqa: E402
+
+# phases drawn in the timing diagram, grouped by network
+TIMING_ROWS = [
+    ("main", ["bin", "t4x", "b4p", "b4n", "t1x", "b1h", "b1o", "b2o", "tpg", "bph", "rg", "b4pp", "b4pn", "xz"]),
+    ("hold", ["h1t", "h2t", "h1b", "h2b", "hps"]),
+    ("comparator", ["az", "trk", "lat"]),
+]
 
 
 def conversion(path, target):
@@ -33,6 +41,50 @@ def conversion(path, target):
     figure.savefig(target, dpi=80)
 
 
+def conversion_states():
+    states = list(table.SAMPLING)
+    for cycle in range(10):
+        states += list(table.LAST_CYCLE if cycle == 9 else table.BIT_CYCLE)
+    return states + ["P1"]
+
+
+def timing(target, decisions=(1, -1, 1, 1, -1, 1, -1, -1, 1, 1)):
+    """Clock, phases and outputs over one conversion and the next P1, for a made-up set of decisions."""
+    states = conversion_states()
+    held = [1] * 4
+    for decision in decisions:
+        held += [decision] * 4
+    held.append(1)
+    rows = [(group, name) for group, names in TIMING_ROWS for name in names]
+    figure, axis = plt.subplots(figsize=(10, 6.2))
+    level = 0
+    labels = []
+    for group, name in reversed(rows):
+        wave = [1 if name in table.asserted(state, decision) else 0 for state, decision in zip(states, held)]
+        axis.step(range(len(wave) + 1), [level + 0.7 * value for value in wave + wave[-1:]], where="post",
+                  color={"main": "C0", "hold": "C1", "comparator": "C2"}[group], linewidth=1)
+        labels.append((level + 0.35, name))
+        level += 1
+    valid = [1 if index == len(states) - 1 else 0 for index in range(len(states))]
+    axis.step(range(len(valid) + 1), [level + 0.7 * value for value in valid + valid[-1:]], where="post",
+              color="k", linewidth=1)
+    labels.append((level + 0.35, "valid"))
+    level += 1
+    clock = [level + 0.7 * ((step % 2) == 0) for step in range(2 * len(states) + 1)]
+    axis.step([step / 2 for step in range(len(clock))], clock, where="post", color="k", linewidth=0.8)
+    labels.append((level + 0.35, "clk"))
+    axis.set_yticks([position for position, _ in labels], [name for _, name in labels], fontsize=7)
+    axis.set_xticks([index + 0.5 for index in range(len(states))], states, fontsize=6)
+    for index in range(0, len(states) + 1, 4):
+        axis.axvline(index, color="0.8", linewidth=0.6, zorder=0)
+    axis.set_xlim(0, len(states))
+    axis.set_xlabel("clock period (2.273 us each); b4p, b4n, b4pp and b4pn follow the registered decision")
+    axis.set_title("Phases of one conversion and the next P1")
+    figure.tight_layout()
+    figure.savefig(target, dpi=80)
+
+
 if __name__ == "__main__":
+    timing("doc/img/timing.png")
     folder = sys.argv[1]
     conversion(os.path.join(folder, "spec/conversion/tt_vin_0.2/conversion.txt"), "doc/img/conversion_tt.png")

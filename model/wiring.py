@@ -269,19 +269,33 @@ def symmetric(capacitors, groups=None):
     return kept + made
 
 
-def write_symmetric(deck, target, groups=None):
-    """Copy the folder of one residue run's deck (run.sp, cells.spice) with the stage's p/n pairs made equal."""
-    source = os.path.join(deck, "cells.spice")
+def stage_lines(source):
+    """The lines of a run's netlist, and the span of its one residue_stage subcircuit."""
     try:
         with open(source) as handle:
             lines = handle.read().splitlines()
     except OSError as error:
         raise WiringError(f"cannot read {source}: {error.strerror}") from None
-    starts = [i for i, line in enumerate(lines) if line.startswith(".subckt residue_stage")]
-    ends = [i for i, line in enumerate(lines) if line.startswith(".ends residue_stage")]
-    if len(starts) != 1 or len(ends) != 1:
+    starts = [i for i, line in enumerate(lines) if line.startswith(".subckt residue_stage ")]
+    ends = [i for i, line in enumerate(lines) if line.strip() in (".ends residue_stage", ".ends")
+            and starts and i > starts[0]]
+    if len(starts) != 1 or not ends:
         raise WiringError(f"{source}: expected one residue_stage subcircuit")
-    body = lines[starts[0]:ends[0] + 1]
+    return lines, starts[0], ends[0]
+
+
+def residue_stage_netlist(source, target):
+    """Write the residue_stage subcircuit of a run's netlist (cells.spice) to target, for read()."""
+    lines, start, end = stage_lines(source)
+    with open(target, "w") as handle:
+        handle.write("\n".join(lines[start:end + 1]) + "\n")
+    return target
+
+
+def write_symmetric(deck, target, groups=None):
+    """Copy the folder of one residue run's deck (run.sp, cells.spice) with the stage's p/n pairs made equal."""
+    lines, start, end = stage_lines(os.path.join(deck, "cells.spice"))
+    body = lines[start:end + 1]
     os.makedirs(target)
     stage = os.path.join(target, "residue_stage.spice")
     with open(stage, "w") as handle:
@@ -289,7 +303,7 @@ def write_symmetric(deck, target, groups=None):
     capacitors = symmetric(read(stage), groups)
     devices = [line for line in body[:-1] if line[:1] not in ("C", "c")]
     body = devices + [f"{c.name} {c.first} {c.second} {c.value:.6e}" for c in capacitors] + [body[-1]]
-    lines[starts[0]:ends[0] + 1] = body
+    lines[start:end + 1] = body
     with open(os.path.join(target, "cells.spice"), "w") as handle:
         handle.write("\n".join(lines) + "\n")
     with open(stage, "w") as handle:

@@ -39,9 +39,16 @@ def post(path, vin, *mode):
 def test_small_input_judges_the_second_word(tmp_path):
     write_words(tmp_path, [0, 512])
     result = post(tmp_path, 0.6e-3, "small")
-    assert result.returncode == 0, result.stderr
     assert "full_scale_code = 0" in result.stdout
     assert "code_error_lsb = 0.114" in result.stdout
+
+
+def test_model_half_without_a_netlist_fails(tmp_path):
+    write_words(tmp_path, [0, 512])
+    result = post(tmp_path, 0.6e-3, "small")
+    assert result.returncode != 0
+    assert "SIGNOFF_NETLIST" in result.stderr
+    assert "model_delta_lsb" not in result.stdout
 
 
 def test_small_input_wrong_first_decision_shows(tmp_path):
@@ -69,3 +76,47 @@ def test_unknown_mode_fails(tmp_path):
     result = post(tmp_path, 0.6e-3, "smal")
     assert result.returncode != 0
     assert "unknown mode" in result.stderr
+
+
+# model half of the DC conversion
+
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import conversion_post  # noqa: E402
+import pytest  # noqa: E402
+from benches import measure  # noqa: E402
+
+DECK = """* run at tt, 1.2 V, 27 C
+.lib models.lib mos_tt
+.option seed=1 reltol=1e-3
+.temp 27
+.param vdd=1.2
+.include cells.spice
+"""
+
+
+def test_header_stops_at_the_deck_own_lines():
+    assert conversion_post.header_lines(DECK) == [".lib models.lib mos_tt", ".option seed=1 reltol=1e-3", ".temp 27"]
+
+
+def test_header_without_temperature_fails():
+    with pytest.raises(measure.MeasureError, match="no .temp"):
+        conversion_post.header_lines(DECK.replace(".temp 27\n", ""))
+
+
+def test_stage_instance_turns_every_switch_off():
+    netlist = ".subckt residue_stage vdda vssa outp outn hop hon vcm xz b1h b1h_b cm1 cm1b\n.ends\n"
+    line = conversion_post.stage_instance(netlist)
+    assert line == "xstage vdda 0 outp outn hop_fixed hon_fixed vcm off off on off on residue_stage"
+
+
+def test_stage_instance_needs_the_stage():
+    with pytest.raises(measure.MeasureError, match="no residue_stage"):
+        conversion_post.stage_instance(".subckt ota_main a b\n.ends\n")
+
+
+def test_model_code_follows_the_input():
+    parameters = {"main_gain_db": 75.0, "hold_gain_db": 75.0, "main_offset_mv": 0.0, "hold_offset_mv": 0.0}
+    low = conversion_post.model_code(-0.3, "tt", [], parameters)
+    high = conversion_post.model_code(0.3, "tt", [], parameters)
+    assert abs(low - (-0.3 * 1024 + 511.5)) <= 1
+    assert abs(high - (0.3 * 1024 + 511.5)) <= 1

@@ -239,3 +239,19 @@ def test_replica_top_plate_coupling_lets_the_offset_through():
     assert replica - bare > 10 * abs(bare)
     assert replica - bare > 30e-6
     assert across == pytest.approx(bare, abs=1e-9)
+
+
+def test_stage_netlist_is_cut_from_the_run_netlist(tmp_path):
+    source = tmp_path / "cells.spice"
+    source.write_text(".subckt bias_gen a b\nC1 a b 1f\n.ends bias_gen\n"
+                      ".subckt residue_stage gp gn\nC2 gp gn 2f\n.ends residue_stage\n"
+                      ".subckt ota_hold outp outn\nC3 outp outn 3f\n.ends ota_hold\n")
+    target = wiring.residue_stage_netlist(str(source), str(tmp_path / "stage.spice"))
+    assert [c.name for c in wiring.read(target)] == ["C2"]
+
+
+def test_stage_netlist_missing_fails(tmp_path):
+    source = tmp_path / "cells.spice"
+    source.write_text(".subckt bias_gen a b\nC1 a b 1f\n.ends bias_gen\n")
+    with pytest.raises(wiring.WiringError, match="one residue_stage"):
+        wiring.residue_stage_netlist(str(source), str(tmp_path / "stage.spice"))

@@ -27,7 +27,7 @@ ff_hot sample 26    0.404 mV, 117 CPU-s   0.403 mV, 137 CPU-s
 =================== ===================== =====================
 
 The lowest gcp and gcn of ss_cold sample 4 are now 0.299 and 0.294 V instead of -0.013 and -0.010 V.
-The clamp passes 0.03 to 0.16 nA when settled and costs 0.04 to 0.21 dB of DC gain (77.7, 77.2 and
+The clamp passes 0.03 to 0.16 nA when settled and costs 0.04 to 0.21 dB of mid-swing DC gain (77.7, 77.2 and
 74.7 dB at ss_cold, tt and ff_hot), the loop bench's margins moved by under 0.2 degrees, and the
 bias branch draws 0.17 uA. The residue runs take about 15% less CPU time.
 

@@ -38,3 +38,4 @@ Each note gives what was seen, its cause and the fix.
    slew_stops
    comparator_load
    cmfb_bank_coupling
+   gain_sweep

@@ -49,9 +49,10 @@ left a Metal3 piece under the least area, and such pieces are now drawn 0.6 um l
 pass (273 devices, 336.5 by 340.5 um).
 
 The cost is 3.6 uA at tt: ``ota_dc`` (``signoff sim`` with that deck at tt) gives 9.58 uA for the
-main OTA and 6.63 uA for the hold OTA, against 7.63 and 4.97 uA before, and the least DC gain over
-+-0.5 V falls from 78.5 to 75.2 dB (main) and from 79.2 to 75.3 dB (hold) at tt. It is 72.98 dB at
-ff_hot, the lowest corner.
+main OTA and 6.63 uA for the hold OTA, against 7.63 and 4.97 uA before, and the DC gain at
+mid-swing falls from 78.5 to 75.2 dB (main) and from 79.2 to 75.3 dB (hold) at tt. It is 72.98 dB at
+ff_hot, the lowest corner. The deck read the gain at mid-swing only (OTA gain read at mid-swing
+only), and the least gain over +-0.5 V is lower, 64.5 dB at ff_hot.
 
 Checks
 ------
