@@ -100,16 +100,19 @@ kit's PCells (for the residue stage's layout), the IHP SG13G2 kit under $PDK_ROO
 ## Use
 
 ```
-make convert VIN=0.2        # one transistor conversion of a DC input at tt, prints the code
+make convert VIN=0.2        # one transistor conversion of a DC input at tt, then the model's code
+make plots                  # the datasheet's plots in doc/img
 make layout                 # GDS of the residue stage in build/layout and its picture
 make check                  # short tests, walking-one deck, then signoff run on both configurations
 make crossings              # each block's shortest bench at the crossings, outside CI
 ```
 
 `make convert` draws the residue stage, then simulates one conversion on its extraction, which
-takes about 3 minutes on one core with the stock ngspice (166 s at tt, Run times). It prints the
-code, then exits non-zero because the model's half of the conversion bench (model_agreement) is
-not built yet. `make check` is what CI runs; its time on 8 cores is under Run times in the documentation.
+takes about 3 minutes on one core with the stock ngspice (166 s at tt, Run times). It then runs the
+stage's OTA gains in a few seconds and converts the same input with the model from the same
+netlist. It prints the transistor code (`code`), the model's (`model_code`) and their difference
+(`model_delta_lsb`), and exits 0. `make check` is what CI runs; its time on 8 cores is under Run
+times in the documentation.
 `make sim BENCH=residue CORNER=ff_hot` runs one bench at one corner.
 
 ## Layout of the repository
