@@ -43,21 +43,23 @@ rhsrv hsrv xhold.cmg 1e9
 
 .control
 set num_threads=1
-save target outp outn mvid hop hon hvid
+save target outp outn mvid hop hon hvid xstage.gp xstage.gn hip hin
 
 * The sweep covers the residues of a DC conversion (+-0.5 V) and 20 mV past each end.
 dc vtarget -0.52 0.52 0.02
 let mvod = v(outp)-v(outn)
 let hvod = v(hop)-v(hon)
-let mgain = abs(deriv(mvod)/deriv(v(mvid)))
-let hgain = abs(deriv(hvod)/deriv(v(hvid)))
+let mgain = abs(deriv(mvod)/deriv(v(xstage.gp)-v(xstage.gn)))
+let hgain = abs(deriv(hvod)/deriv(v(hip)-v(hin)))
 let outside = abs(v(target)) gt 0.5001
 let mspan = vecmax(mvod)-vecmin(mvod)
 let hspan = vecmax(hvod)-vecmin(hvod)
 let main_gain_db = 20*log10(vecmin(mgain+1e9*outside))
 let hold_gain_db = 20*log10(vecmin(hgain+1e9*outside))
-meas dc mzero find v(mvid) when v(target)=0
-meas dc hzero find v(hvid) when v(target)=0
+let mdiff = v(xstage.gp)-v(xstage.gn)
+meas dc mzero find mdiff when v(target)=0
+let hdiff = v(hip)-v(hin)
+meas dc hzero find hdiff when v(target)=0
 let main_offset_mv = 1e3*mzero
 let hold_offset_mv = 1e3*hzero
 

@@ -1,8 +1,11 @@
 """Datasheet plots from converter runs: python3 doc/plots.py RUN_FOLDER (made by make plots)."""
 import os
+import re
 import sys
 
 import matplotlib
+
+PERIOD = 2.2727e-6
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -39,6 +42,38 @@ def conversion(path, target):
     figure.suptitle("A conversion of vin = 0.2 V at tt (residue stage extracted)")
     figure.tight_layout()
     figure.savefig(target, dpi=80)
+
+
+def block_power(conversion_path, ota_log, target, supply=1.2):
+    """Supply power of the OTAs and the bias from ota_dc, and of the rest (comparator, phase drivers)
+    as what the conversion draws beyond them, averaged over its 44 periods."""
+    table_ = measure.read_table(conversion_path)
+    found = measure.words(table_, supply)
+    if len(found) != 1:
+        raise measure.MeasureError(f"{conversion_path}: {len(found)} words, one expected")
+    end = found[-1][0]
+    total = measure.average_power(table_, supply, end - 44 * PERIOD, end) * 1e6
+    with open(ota_log) as handle:
+        figures = dict(line.split(" = ", 1) for line in handle.read().splitlines() if re.match(r"^\w+ = ", line))
+    try:
+        blocks = {"main OTA": float(figures["main_supply_ua"]) * supply,
+                  "hold OTA": float(figures["hold_supply_ua"]) * supply,
+                  "bias (1 uA bench current included)": float(figures["bias_supply_ua"]) * supply}
+    except (KeyError, ValueError) as error:
+        raise measure.MeasureError(f"{ota_log}: no figure {error}") from None
+    blocks["comparator and phase drivers (rest)"] = total - sum(blocks.values())
+    figure, axis = plt.subplots(figsize=(7, 3))
+    names = list(blocks)
+    axis.barh(names, [blocks[name] for name in names], color=["C0", "C1", "C2", "C3"])
+    for position, name in enumerate(names):
+        axis.text(blocks[name] + 0.2, position, f"{blocks[name]:.2f} uW", va="center", fontsize=8)
+    axis.invert_yaxis()
+    axis.set_xlabel("supply power at tt, 10 kS/s (uW)")
+    axis.set_xlim(0, max(blocks.values()) * 1.3)
+    axis.set_title(f"Analog power by block, {total:.2f} uW in all")
+    figure.tight_layout()
+    figure.savefig(target, dpi=80)
+    return total, blocks
 
 
 def conversion_states():

@@ -47,8 +47,10 @@ carried as it is drawn. Quiet nets are constant, so all of them stand in as one 
 The OTAs are differential. Each obeys outp - outn = -A (gp - gn - Vos). The hold OTA's CMFB holds
 hop + hon = 2 vcm. The main OTA's switched-capacitor CMFB is modelled with its two banks of
 97.3 fF sense capacitors (8 um cap_cmim). In each step one bank senses the outputs onto the sink
-line while the other is refreshed between vcm and vbn. The sequencer clears its CMFB toggle with
-the step counter, so bank B senses in P1, P3, S1 and S3 and bank A in P2, P4, S2 and S4. The CMFB
+line while the other is refreshed between vcm and vbn. The sequencer's CMFB toggle runs free from
+reset and swaps the banks every clock period. The benches hold start high from reset, so every
+conversion starts an even number of periods after it, bank B senses in P1, P3, S1 and S3 and bank
+A in P2, P4, S2 and S4, and the model takes that order. The CMFB
 loop holds the sink line where the sinks balance the sources, so the charge that the sensing bank
 brings onto it sets outp + outn. With equal banks this is exactly 2 vcm.
 

@@ -37,8 +37,9 @@ OUTPUTS = {"outp", "outn", "hop", "hon"}
 LEVELS = {"vcm", "vcmi", "vrefp", "vrefn", "vinp", "vinn", "vbn"}
 
 # Main OTA CMFB: bank A senses the outputs onto the sink line cmg in cm1 and is refreshed between
-# vcm and vbn in cm2, bank B the other way round. The sequencer clears its CMFB toggle with the
-# step counter, so cm2 is asserted in P1 and the banks swap on every step.
+# vcm and vbn in cm2, bank B the other way round. The sequencer's toggle runs free from reset and
+# swaps the banks every period. A conversion started an even number of periods after reset, as in
+# every converter bench, has cm2 in P1, and the model takes that order.
 CMFB_NETS = ("ta_p", "ta_n", "tb_p", "tb_n", "ba", "bb", "cmg")
 SENSE_CAPACITORS = (("ta_p", "ba"), ("ta_n", "ba"), ("tb_p", "bb"), ("tb_n", "bb"))
 CMFB_SWITCHES = {
@@ -101,7 +102,8 @@ class Stage:
     """The residue stage, hold amplifier and comparator as the model sees them.
 
     wiring holds Wire entries of the half circuit and couplings holds Coupling entries with their
-    real p or n ends. Both may be given at once.
+    real p or n ends. Both may be given at once. mismatch scales single capacitors of one side,
+    keyed by (capacitor, "p" or "n").
     """
     gain: float = 1e3
     offset: float = 0.0
@@ -116,6 +118,7 @@ class Stage:
     couplings: list = field(default_factory=list)
     voltages: dict = field(default_factory=dict)
     levels: dict = field(default_factory=dict)
+    mismatch: dict = field(default_factory=dict)
 
     def __post_init__(self):
         nodes = set(NODES)
@@ -148,7 +151,8 @@ class Stage:
         # designed capacitors and plate parasitics
         for side in SIDES:
             for name, capacitance in self.capacitors.items():
-                add(plate(name, "top", side), plate(name, "bottom", side), capacitance)
+                add(plate(name, "top", side), plate(name, "bottom", side),
+                    capacitance * self.mismatch.get((name, side), 1.0))
                 for face in ("top", "bottom"):
                     add(plate(name, face, side), "vcm", self.plate_parasitic)
         for first, second in SENSE_CAPACITORS:
@@ -213,11 +217,16 @@ class Stage:
             join(first, second)
         return [find(position) for position in range(len(self.items))]
 
-    def step(self, state, vin=0.0, decision=1, vcmi=VCMI):
-        """Settle one state, with vcmi at the given level, and return the differential node voltages."""
+    def step(self, state, vin=0.0, decision=1, vcmi=VCMI, held=(), disturb=None):
+        """Settle one state, with vcmi at the given level, and return the differential node voltages.
+
+        An amplifier named in held ("main", "hold") keeps its outputs at their levels of the last
+        step, as right after the switches move and before it responds. disturb adds volts to single
+        items that a switch holds on a level, as a noise voltage across that switch would.
+        """
         # The capacitor values may be set after construction, so the capacitor list is made on the
         # first step. A change after that would leave the held charges on the old values.
-        design = dict(self.capacitors, sense=self.sense_capacitance)
+        design = dict(self.capacitors, sense=self.sense_capacitance, mismatch=sorted(self.mismatch.items()))
         if self.built is None:
             self.built = design
             self._collect_capacitors()
@@ -261,7 +270,7 @@ class Stage:
             elif name in OUTPUTS:
                 forms[position, column[name]] = 1.0
             else:
-                constants[position] = fixed[name]
+                constants[position] = fixed[name] + (disturb or {}).get(self.items[position], 0.0)
 
         matrix = np.zeros((size, size))
         rhs = np.zeros(size)
@@ -287,6 +296,13 @@ class Stage:
                 matrix[common, common] = matrix[difference, difference] = 1.0
                 rhs[common] = rhs[difference] = VCM
                 continue
+            if name in held:
+                for output in (positive, negative):
+                    row = column[output]
+                    matrix[row] = 0.0
+                    matrix[row, row] = 1.0
+                    rhs[row] = self.levels[output]
+                continue
             if name == "hold":
                 matrix[common, column[positive]] += 1.0
                 matrix[common, column[negative]] += 1.0
@@ -299,6 +315,7 @@ class Stage:
 
         solution = np.linalg.solve(matrix, rhs)
         values = forms @ solution + constants
+        self.values = values
         self.charges = self.capacitance * (values[self.own] - values[self.other])
         self.levels = {item: float(values[position]) for position, item in enumerate(self.items)
                        if isinstance(item, str)}
