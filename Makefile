@@ -46,8 +46,10 @@ convert: cosim layout
 
 # Datasheet plots (doc/img), from one conversion at tt and from the model
 plots: cosim layout
-	$(SIGNOFF) sim $(CONFIG) conversion --corner tt --at vin=0.2 --out build/convert
-	$(PYTHON) doc/plots.py build/convert
+	$(SIGNOFF) sim $(CONFIG) conversion --corner tt --at vin=0.2 --out build/plots_conversion
+	$(SIGNOFF) sim $(CONFIG) ota_dc --corner tt --out build/plots_ota_dc
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/plots_model
+	$(PYTHON) doc/plots.py build/plots_conversion build/plots_ota_dc build/plots_model
 
 sim: cosim layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/sim_$(BENCH)

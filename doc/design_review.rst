@@ -79,7 +79,9 @@ not built yet, the finding's key in ``signoff/pending`` says what is missing.
      - The noise budget counted only kT/C. With OTA noise and the noise stored on C_me and C_he,
        the input-referred noise reaches 0.45 mV and the SNR 55.5 dB.
      - C_me = C_he = 4 pF, and the noise budget is summed event by event.
-     - Pending (``model``): the model bench with noise from .noise at ff_hot.
+     - The ``model`` bench at every corner: .noise of both OTAs and the preamplifier, kT/C of
+       every sampled node, and the SNDR of the 409/4096 sine, worst of 20 draws (``model_sndr``,
+       unmet at ff_hot and listed in ``signoff/pending``).
    * - 9
      - serious
      - The residue error had no allocation, and C_me and C_he hold for three periods, not 4.5 us.
@@ -146,7 +148,9 @@ arithmetic or by a rerun. Finding 11 replaces the fix of finding 6.
      - A reset test on the routed netlist needs a netlist that only the flow bench writes, so on a
        clean clone it cannot run.
      - The sequencer bench synthesises its own gate-level netlist.
-     - Pending (``sequencer``), with the sequencer bench.
+     - ``sequencer_reset`` on a clean clone: the ``sequencer`` bench runs Yosys with the kit's
+       cells and the reset test in Icarus, and reads nothing that another bench writes. The
+       ``flow`` bench runs the flow on its own.
    * - 15
      - moderate
      - A comparator-offset fault barely moves the model's SNDR, and a slip in a drawn cell no longer
@@ -154,8 +158,9 @@ arithmetic or by a rerun. Finding 11 replaces the fix of finding 6.
      - Circuit faults sit in blocks that stay on the schematic. The loop fault lengthens the hold
        OTA's cascodes, and the layout fault wires a C2 unit to C1's plate.
      - ``tests/faults/hold_cascode_length.patch`` (``hold_phase_margin``) and
-       ``tests/faults/c2_unit_on_c1.patch`` (LVS of the stage). The model fault is pending
-       (``fault_circuit_model``).
+       ``tests/faults/c2_unit_on_c1.patch`` (LVS of the stage), and
+       ``tests/faults/bias_diode_width.patch`` (``model_sndr``: a bias diode three units wide takes
+       the SNDR at tt from 56.76 to 54.90 dB).
    * - 16
      - moderate
      - signoff's LVS fails on ideal elements, but the stage's cells held 53 wire-load capacitors,
@@ -254,4 +259,6 @@ Each was checked against the project's files before it was taken.
      - The charge model reads every capacitor of the extracted netlist that signoff simulates,
        grouped by the nets it joins.
      - The wiring budget note's reproduction of the change that the extraction makes to the
-       residue error and to g Vref, and ``tests/test_wiring.py``.
+       residue error and to g Vref, and ``tests/test_wiring.py``. The conversion bench's
+       ``model_delta_lsb`` runs the charge model with the wiring of the run's own netlist
+       (``model_agreement``), and so does the ``model`` bench.

@@ -1,17 +1,20 @@
-"""Datasheet plots from converter runs: python3 doc/plots.py RUN_FOLDER (made by make plots)."""
+"""Datasheet plots from runs of the conversion, ota_dc and model benches at tt (made by make plots)."""
 import os
 import re
 import sys
 
 import matplotlib
+import numpy as np
 
 PERIOD = 2.2727e-6
+RATE = 1 / (44 * PERIOD)
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from benches import measure  # noqa: E402
+from model import converter, wiring  # noqa: E402
 from model import switch_table as table  # noqa: E402
 
 # phases drawn in the timing diagram, grouped by network
@@ -76,6 +79,74 @@ def block_power(conversion_path, ota_log, target, supply=1.2):
     return total, blocks
 
 
+def model_run(folder):
+    """Parameters and wiring terms of one model bench run (RUN/spec/model/CORNER)."""
+    with open(os.path.join(folder, "command.log")) as handle:
+        printed = dict(line.split(" = ", 1) for line in handle.read().splitlines() if re.match(r"^\w+ = ", line))
+    names = {"temperature_c", "main_gain_db", "main_offset_mv", "main_tau_ns", "hold_gain_db", "hold_offset_mv",
+             "hold_tau_ns", "comparator_offset_mv", "settle_ns", "mismatch_percent"}
+    values = {name: printed[name] for name in names if name in printed}
+    for block in ("main", "hold", "comparator"):
+        if f"{block}_noise_uv_estimate" in printed:
+            values[f"{block}_noise_uv"] = printed[f"{block}_noise_uv_estimate"]
+    parameters = converter.Parameters.from_mapping(values)
+    couplings = wiring.sided(wiring.read(os.path.join(folder, "residue_stage.spice")))
+    return parameters, couplings, float(printed["sndr_worst_draw"])
+
+
+def spectrum(folder, target, corner="tt"):
+    """Spectrum of the -1 dBFS sine in the model's worst draw, noise included."""
+    parameters, couplings, draw = model_run(folder)
+    scales, generator = converter.mismatch(int(draw), parameters.mismatch_percent / 100)
+    steps = converter.Steps(converter.build_stage(parameters, couplings, corner, scales), parameters)
+    codes, _ = converter.run(steps, converter.sine(), generator, converter.warm_start(steps))
+    record = converter.volts(codes)
+    found = converter.sndr_db(record)
+    power = np.abs(np.fft.rfft(record)) ** 2
+    power_db = 10 * np.log10(np.maximum(power / power.max(), 1e-20))
+    frequency = np.arange(len(power)) * RATE / len(record)
+    figure, axis = plt.subplots(figsize=(8, 3.5))
+    axis.plot(frequency[1:] / 1e3, power_db[1:], linewidth=0.6)
+    axis.set_xlabel("frequency (kHz)")
+    axis.set_ylabel("dB relative to the signal")
+    axis.set_ylim(-120, 5)
+    axis.set_xlim(0, RATE / 2e3)
+    axis.grid(alpha=0.3)
+    axis.set_title(f"Model, {corner}, draw {int(draw)}: -1 dBFS sine at 998.5 Hz, 4096 samples, SNDR {found:.2f} dB")
+    figure.tight_layout()
+    figure.savefig(target, dpi=80)
+    return found
+
+
+def linearity(folder, target, corner="tt", per_code=64):
+    """Transfer, DNL and INL of a fine noise-free ramp through the model's worst draw."""
+    parameters, couplings, draw = model_run(folder)
+    scales, _ = converter.mismatch(int(draw), parameters.mismatch_percent / 100)
+    steps = converter.Steps(converter.build_stage(parameters, couplings, corner, scales), parameters, noise=False)
+    ramp = np.linspace(-0.5, 0.5, 1024 * per_code, endpoint=False) + 0.5 / (1024 * per_code)
+    codes, _ = converter.run(steps, ramp, None, converter.warm_start(steps))
+    counts = np.bincount(codes, minlength=1024)[1:-1]
+    dnl = counts / per_code - 1
+    inl = np.cumsum(dnl)
+    inl -= np.linspace(inl[0], inl[-1], len(inl))
+    figure, axes = plt.subplots(3, 1, figsize=(8, 6.5), sharex=False)
+    axes[0].plot(ramp, codes, linewidth=0.8)
+    axes[0].set_xlabel("differential input (V)")
+    axes[0].set_ylabel("code")
+    axes[1].plot(np.arange(1, 1023), dnl, linewidth=0.6)
+    axes[1].set_ylabel("DNL (LSB)")
+    axes[2].plot(np.arange(1, 1023), inl, linewidth=0.6)
+    axes[2].set_ylabel("INL (LSB)")
+    axes[2].set_xlabel("code")
+    for axis in axes:
+        axis.grid(alpha=0.3)
+    figure.suptitle(f"Model, {corner}, draw {int(draw)}, no noise: {per_code} inputs a code; "
+                    f"DNL {dnl.min():+.2f}/{dnl.max():+.2f}, INL {inl.min():+.2f}/{inl.max():+.2f} LSB")
+    figure.tight_layout()
+    figure.savefig(target, dpi=80)
+    return dnl, inl
+
+
 def conversion_states():
     states = list(table.SAMPLING)
     for cycle in range(10):
@@ -120,6 +191,18 @@ def timing(target, decisions=(1, -1, 1, 1, -1, 1, -1, -1, 1, 1)):
 
 
 if __name__ == "__main__":
-    timing("doc/img/timing.png")
-    folder = sys.argv[1]
-    conversion(os.path.join(folder, "spec/conversion/tt_vin_0.2/conversion.txt"), "doc/img/conversion_tt.png")
+    if len(sys.argv) != 4:
+        sys.exit("plots: python3 doc/plots.py CONVERSION_RUN OTA_DC_RUN MODEL_RUN (signoff sim output folders at tt)")
+    conversion_run, ota_run, model_folder = sys.argv[1:]
+    try:
+        timing("doc/img/timing.png")
+        trace = os.path.join(conversion_run, "spec/conversion/tt_vin_0.2/conversion.txt")
+        conversion(trace, "doc/img/conversion_tt.png")
+        total, blocks = block_power(trace, os.path.join(ota_run, "spec/ota_dc/tt/run.log"), "doc/img/power.png")
+        print(f"power: {total:.3f} uW in all, " + ", ".join(f"{name} {value:.3f}" for name, value in blocks.items()))
+        model_folder = os.path.join(model_folder, "spec/model/tt")
+        print(f"spectrum: SNDR {spectrum(model_folder, 'doc/img/spectrum.png'):.3f} dB")
+        dnl, inl = linearity(model_folder, "doc/img/linearity.png")
+        print(f"linearity: DNL {dnl.min():+.3f} to {dnl.max():+.3f} LSB, INL {inl.min():+.3f} to {inl.max():+.3f} LSB")
+    except (OSError, KeyError, ValueError, measure.MeasureError, wiring.WiringError) as error:
+        sys.exit(f"plots: {error}")
