@@ -299,3 +299,25 @@ Run L is the same on commit 36aef08, which moved the reading of a conversion's r
 minutes (2453 s), with 306 CPU-minutes (18,344 s user and 47 s system), the same verdicts, and
 every figure equal to runs J and K. The 3-minute difference from run K came from the machine, as
 no bench changed.
+
+New benches of the model, logic and flow
+----------------------------------------
+
+Each was run alone with ``signoff sim`` at tt, under ``env -i`` with an empty HOME as CI runs it,
+before it joined CI, and timed with ``/usr/bin/time``. The machine was shared with one or two other
+simulations.
+
+============== ===================================== ========== ==========
+bench          run                                   wall (s)   CPU (s)
+============== ===================================== ========== ==========
+model          one corner (62 to 69 CPU-s over the   53 to 61   63 to 70
+               three), decks two at a time
+flow           RTL to GDS on two cores, KLayout DRC  94 to 99   113 to 119
+sequencer      RTL bench, synthesis, reset test      19         20
+ota_dc         one corner                            15         15
+============== ===================================== ========== ==========
+
+The conversion bench's post script now adds a DC gain run of the drawn stage and the charge
+model's conversion, about 3.5 CPU-s a run. The model fault reruns the model at every corner (about
+200 CPU-s) and the logic fault the sequencer bench (about 20 CPU-s). The new runs come to about
+10 CPU-minutes in all, against the 306 of run L.

@@ -415,6 +415,24 @@ so the couplings from g to the replica top plates must stay under about 6 fF a s
 (1.7 uV per mV for each fF), against 28 fF now. This is the largest single item for the next
 layout round.
 
+Second layout round
+-------------------
+
+In the second layout round the NMOS switches' summing tracks moved to a shielded band of their own
+just over the switches, each C_me block takes its top plate from its outer column, and ground
+shields on TopMetal1 separate the C_me units from the replica units beside and above them. Two
+column gaps grew by 1.2 um for the shields and the row gaps by 3 um, and the stage measures 337.7 x
+331.4 um. With ``signoff extract`` and ``python3 -m model.wiring`` on the new extraction, the
+couplings from g to the replica top plates are 3.40 fF on the p side and 2.57 fF on the n side
+(28.1 and 27.3 before), and the charge model passes the main OTA's offset at 5.5 uV per mV at tt
+(47 before). The groups at their mean give +0.146, +0.133 and +0.163 mV at +0.45 V at tt, ss_cold
+and ff_hot, at the budget's centre. Bottom plates to summing nodes fell from 103.3 to 97.9 fF and
+its share from +294 to +180 uV, inside its budget. Two groups (bottom plates to outputs, summing
+nodes to each other) changed sign with the new mix of pairs and now sit outside their own windows,
+although their sum is inside. The p/n imbalance is +11.3 uV at tt. Eight residue samples at tt
+(``signoff sim`` with ``--samples 8``) gave 0.109 to 0.194 mV, against 0.289 to 0.615 mV for the
+same samples of the first round. The tables above describe the first round's extraction.
+
 Use
 ---
 

@@ -25,6 +25,10 @@ TOP_PITCH = 1.0
 BOTTOM_PITCH = 1.04
 WIDE_PITCH = 1.3
 SPINE_PITCH = 1.04
+SHIELD = 1.64
+SHIELD_SPACE = 1.2
+ROW_SHIELD_SPACE = 3.0
+REPLICAS = ("CPRE", "C2PRE", "C4PRE")
 OUTPUTS = ["outp", "outn", "hop", "hon"]
 
 
@@ -165,8 +169,9 @@ class Row:
         return 1.4 + sum(0.68 + device["l"] + 0.5 for device in self.devices) + 0.9
 
 
-def draw_row(drawing, row, x0, y0, below, above):
-    """Devices side by side, drains and sources up to the channel above, gates down to the one below."""
+def draw_row(drawing, row, x0, y0, below, above, beside=None):
+    """Devices side by side, drains and sources up to the channel above (or to the band beside it that
+    carries their net), gates down to the one below."""
     x = x0 + 1.4
     for device in row.devices:
         w, l = device["w"], device["l"]
@@ -179,7 +184,7 @@ def draw_row(drawing, row, x0, y0, below, above):
             top = y0 + w
             drawing.box("Metal1", centre - 0.145, top - 0.29, centre + 0.145, top)
             drawing.square("Via1", centre, top - 0.145, 0.095)
-            above.add(net, centre, top - 0.145)
+            (beside if beside and net in beside.nets else above).add(net, centre, top - 0.145)
 
         # gate contact under the device
         centre = x + 0.34 + l / 2
@@ -277,6 +282,33 @@ QUARTER = [
 ]
 
 
+def draw_shield_stack(drawing, x, y, metal3=True):
+    """Ground a TopMetal1 shield through a stack at (x, y), down to a Metal3 track or onto Metal4."""
+    drawing.square("Metal5", x, y, 0.36)
+    drawing.square("TopVia1", x, y, 0.21)
+    drawing.square("Via4", x, y, 0.095)
+    drawing.square("Metal4", x, y, 0.26)
+    if metal3:
+        drawing.square("Via3", x, y, 0.095)
+
+
+def facing(grid, first, second):
+    """A C_me unit and a replica unit side by side."""
+    kinds = {grid.get(first, "-")[:-1], grid.get(second, "-")[:-1]}
+    return "CME" in kinds and bool(kinds & set(REPLICAS))
+
+
+def runs(numbers):
+    """Consecutive numbers as (first, last) pairs."""
+    found = []
+    for number in sorted(numbers):
+        if found and number == found[-1][1] + 1:
+            found[-1] = (found[-1][0], number)
+        else:
+            found.append((number, number))
+    return found
+
+
 def capacitor_grid(groups):
     columns, rows = 2 * len(QUARTER[0]), 2 * len(QUARTER)
     grid = {}
@@ -367,8 +399,9 @@ def main():
     row_n = Row("nmos", ota_n + [d for d in switches_n if d not in quiet_switches] + quiet_switches)
     row_p = Row("pmos", ota_p + switches_p + input_pair)
 
-    # capacitor array; a block connects its top plate from its lower unit next to the spine and its
-    # bottom plate from its upper unit away from it
+    # Capacitor array. A block connects both plates from its outer column, its top plate from the
+    # lower unit, so that the tab of g lies in the gap inside the block rather than beside a replica
+    # unit, and its bottom plate from the upper unit.
     grid, columns, rows, blocks = capacitor_grid(groups)
     unit_of = {}
     for group, members in groups.items():
@@ -376,7 +409,7 @@ def main():
             unit_of[position] = device
     half = columns // 2
     silent = {cell for block in blocks for cell in block}
-    top_only = {(block[1] if block[0][0] < half else block[0]) for block in blocks}
+    top_only = {(block[0] if block[0][0] < half else block[1]) for block in blocks}
     bottom_only = {(block[2] if block[0][0] < half else block[3]) for block in blocks}
 
     # spine: summing trunks with a ground column between every two, p side mirrored by n side
@@ -385,8 +418,18 @@ def main():
     spine_width = (2 * len(spine_nets) + 1) * SPINE_PITCH
     pitch_x = CAP + 3.6
 
+    # Gaps where C_me faces a replica unit take a ground shield. A column gap is widened to fit one. A
+    # row gap is wide enough, but it gets 3 um more, which takes the C2_pre and C4_pre bottom plates
+    # away from x and brings the charge model's wiring line back to the centre of its window after
+    # the shields.
+    column_shields = {k: [j for j in range(rows) if facing(grid, (k, j), (k + 1, j))] for k in range(columns - 1)}
+    column_shields = {k: found for k, found in column_shields.items() if found}
+    row_shields = {j: [i for i in range(columns) if facing(grid, (i, j - 1), (i, j))] for j in range(1, rows)}
+    row_shields = {j: found for j, found in row_shields.items() if found}
+
     def unit_x(i):
-        return 3.0 + (i + 1) * pitch_x + (spine_width + 1.4 if i >= half else 0.0)
+        widened = SHIELD_SPACE * sum(1 for k in column_shields if k < i)
+        return 3.0 + (i + 1) * pitch_x + widened + (spine_width + 1.4 if i >= half else 0.0)
 
     spine_left = unit_x(half - 1) + CAP + 2.3
     spine_right = spine_left + spine_width
@@ -396,9 +439,12 @@ def main():
 
     # every piece of a net: (layer, y, xs); trunks are added to xs once they are placed
     pieces = {}
+    tabs = []
 
     def piece(net, layer, y, xs):
-        pieces.setdefault(net.split("#")[0], []).append((layer, y, list(xs)))
+        entry = (layer, y, list(xs))
+        pieces.setdefault(net.split("#")[0], []).append(entry)
+        return entry
 
     y = 0.0
 
@@ -421,7 +467,8 @@ def main():
             found = [net for _, top, bottom in part for net in (top, bottom) if net and not net.startswith("vssa")]
             return list(dict.fromkeys(net for net in found if (net in summing) == quiet))
 
-        quiet = [nets_of(halves[0], True)]
+        # g takes the lowest track, where its tab clears the bottom plate strap of the block
+        quiet = [sorted(nets_of(halves[0], True), key=lambda net: net not in ("gp", "gn"))]
         right = nets_of(halves[1], True)
         quiet.append([mirror(net) for net in quiet[0] if mirror(net) in right] + [net for net in right if mirror(net) not in quiet[0]])
         moving = nets_of(halves[0], False)
@@ -430,7 +477,7 @@ def main():
 
         # gap below the row
         lanes = list(dict.fromkeys(moving))
-        y += max(2.2, 2.0 + (len(lanes) - 1) * BOTTOM_PITCH)
+        y += max(2.2, 2.0 + (len(lanes) - 1) * BOTTOM_PITCH) + (ROW_SHIELD_SPACE if j in row_shields else 0.0)
         row_y[j] = y
         gap_tracks = {net: y - 1.0 - k * BOTTOM_PITCH for k, net in enumerate(lanes)}
         for net, track in gap_tracks.items():
@@ -447,6 +494,7 @@ def main():
                 stack_x, bottom_x = draw_capacitor(drawing, CAP, unit_x(i), y, tracks.get(top), local, flip, gap_tracks.get(bottom))
                 if top is not None:
                     stubs.setdefault(top, []).append(stack_x)
+                    tabs.append((stack_x, tracks[top]))
                 if local is not None:
                     stubs.setdefault(bottom, []).append(bottom_x)
                 elif bottom is not None:
@@ -466,6 +514,31 @@ def main():
         draw_straps(drawing, CAP, unit_x(i), row_y[j], pitch_x, row_y[j + 1] - row_y[j])
     array_top = y
 
+    # Ground shields on TopMetal1 between C_me and the replica units beside and above it. Top plates
+    # couple across the row gaps as well as the column gaps, and a coupling from g to a replica plate
+    # lets the main OTA's offset through predictive CDS. A column shield drops to the ground track at
+    # the foot of its rows, a row shield onto the middle ground column of the spine.
+    for k, found in column_shields.items():
+        x = (unit_x(k) + CAP + unit_x(k + 1)) / 2
+        side = 0 if k < half else 1
+        for first, last in runs(found):
+            low = max(row_y[first] - 1.0, row_y[first - 1] + CAP + SHIELD + 0.2)
+            high = min(row_y[last] + CAP + 1.0, row_y[last + 1] - SHIELD - 0.2)
+            if any(abs(tab_x - x) < 3.0 and low - 1.0 < tab_y < high + 1.0 for tab_x, tab_y in tabs):
+                raise RuntimeError(f"a top plate tab sits in the shielded gap after column {k}")
+            drawing.box("TopMetal1", x - SHIELD / 2, low, x + SHIELD / 2, high)
+            draw_shield_stack(drawing, x, row_y[first] + 1.0 + 0.5 * side)
+    middle = spine_grounds[len(spine_grounds) // 2]
+    for j, found in row_shields.items():
+        if row_y[j] - row_y[j - 1] - CAP < 3 * SHIELD + 0.8:
+            raise RuntimeError(f"the row gap under row {j} is too narrow for a shield")
+        y_shield = (row_y[j - 1] + CAP + row_y[j]) / 2
+        left, right = unit_x(min(found)) - 1.0, unit_x(max(found)) + CAP + 1.0
+        if not left < middle < right:
+            raise RuntimeError(f"the shield under row {j} does not cross the spine")
+        drawing.box("TopMetal1", left, y_shield - SHIELD / 2, right, y_shield + SHIELD / 2)
+        draw_shield_stack(drawing, middle, y_shield, metal3=False)
+
     # transistor rows over the array, ending at the spine; gates go down, drains and sources up
     gates_n, drains_n, gates_p, drains_p = (Channel(name) for name in ("gates_n", "drains_n", "gates_p", "drains_p"))
     for row, gates, drains, tie in ((row_n, gates_n, drains_n, "vssa"), (row_p, gates_p, drains_p, "vdda")):
@@ -479,6 +552,13 @@ def main():
             plain = [n for n in channel.nets if n not in summing and n not in loud]
             quiet = shielded([n for n in channel.nets if n in summing])
             channel.nets = plain + spaced + quiet if channel is gates else spaced + quiet + plain
+
+    # The summing tracks of the NMOS switches leave the drain channel for a band of their own just
+    # over the switches, beside the channel's plate tracks. Otherwise the g and replica stubs of a
+    # switch run side by side up the whole row and the plate tracks, and couple g to the replica plates.
+    band_n = Channel("band_n")
+    band_n.nets = [n for n in drains_n.nets if n in summing or n.startswith("vssa#")]
+    drains_n.nets = [n for n in drains_n.nets if n not in band_n.nets]
 
     y_gates = array_top + 2.0
     y_row_n = y_gates + gates_n.height() + 1.5
@@ -503,7 +583,7 @@ def main():
         for net, track in tracks.items():
             piece(net, "Metal3", track, [x for n, x in stubs if n == net])
 
-    right_n = draw_row(drawing, row_n, ring_n[0] + 0.3, y_row_n, gates_n, drains_n)
+    right_n = draw_row(drawing, row_n, ring_n[0] + 0.3, y_row_n, gates_n, drains_n, band_n)
     right_p = draw_row(drawing, row_p, ring_p[0] + 0.3, y_row_p, gates_p, drains_p)
     draw_ring(drawing, "ptap", ring_n[0], ring_n[1], right_n, ring_n[2], gates_n, "vssa")
     draw_ring(drawing, "ntap", ring_p[0], ring_p[1], right_p, ring_p[2], gates_p, "vdda")
@@ -512,7 +592,19 @@ def main():
     drains_n.settle(y_middle)
     gates_p.settle(y_middle + drains_n.height())
     drains_p.settle(y_drains)
-    for channel in (gates_n, drains_n, gates_p, drains_p):
+    band_n.settle(y_row_n + max(d["w"] for d in quiet_switches) + 0.3)
+
+    # The band shares its height with the channel's lowest tracks, which must end short of it.
+    band_left = min(x for _, x, _ in band_n.stubs) - 0.6
+    band_top = band_n.tracks[band_n.nets[-1]] + PITCH
+    for net, track in drains_n.tracks.items():
+        xs = [x for n, x, _ in drains_n.stubs if n == net]
+        if xs and track < band_top and max(xs) + 0.8 > band_left:
+            raise RuntimeError(f"the drain track of {net} runs into the summing band")
+
+    # The band's shields end at its left edge, grounded by the spine's ground columns only.
+    unbussed = []
+    for channel in (gates_n, drains_n, gates_p, drains_p, band_n):
         draw_stubs(drawing, channel)
         for net in channel.nets:
             if net.startswith("-"):
@@ -520,9 +612,13 @@ def main():
             xs = [x for n, x, _ in channel.stubs if n == net]
             if net in summing:
                 xs.append(spine_of[net])
+            elif "#" in net and channel is band_n:
+                xs = [band_left, spine_right]
             elif "#" in net:
                 xs = [spine_right]
-            piece(net, "Metal3", channel.tracks[net], xs)
+            entry = piece(net, "Metal3", channel.tracks[net], xs)
+            if "#" in net and channel is band_n:
+                unbussed.append(entry)
     top_edge = y_drains + drains_p.height()
 
     # Bus just left of the array: vssa, then the rest packed, one column shared by nets whose spans
@@ -555,8 +651,9 @@ def main():
 
     # tracks, with a via at their trunk
     for net, found in pieces.items():
-        for layer, track, xs in found:
-            if net in trunked:
+        for entry in found:
+            layer, track, xs = entry
+            if net in trunked and not any(entry is local for local in unbussed):
                 xs.append(bus_x(column_of[net]))
             left, right = min(xs), max(xs)
             # a stub that lands next to its trunk still needs the least metal area

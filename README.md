@@ -76,8 +76,8 @@ row stands on the pending list. On the schematic the same row's worst was 0.105,
 and both OTAs now sink more than their tail (Residue runs stopped by a cascode cut off in a slew),
 which costs 4.4 uW of the 26.96 uW.
 
-The drawn stage passes DRC (the kit's KLayout deck) and LVS (273 devices), measures 336.5 x
-340.5 um, and its own configuration ends SIGNOFF PASS in run J. The model rows, the sequencer's bench
+The drawn stage passes DRC (the kit's KLayout deck) and LVS (273 devices), measures 337.7 x
+331.4 um after its second layout round, and its own configuration ends SIGNOFF PASS in run J. The model rows, the sequencer's bench
 and the flow are not built yet, so the verdict of `signoff run signoff/jalcyc.toml` is SIGNOFF OPEN,
 and only SIGNOFF PASS is signed off.
 
