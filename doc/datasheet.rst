@@ -33,47 +33,58 @@ valid       output    high for one clock period when dout changes
 Operation
 ---------
 
-A conversion is four sampling periods (P1 to P4) and ten bit cycles of four steps. The input is
-sampled in P1, the first decision is taken at the start of P4, and each bit cycle forms
-V(k+1) = 2 V(k) - b(k) Vref and decides b(k+1). The word of a conversion appears at the rising
-edge that starts the next conversion's P1, with valid high for that period. The ideal code of a DC
-input is vin/LSB + 511.5, with LSB = 1 V/1024. An input beyond full scale gives 1023 or 0, and the
-next conversion is unaffected.
+A conversion is four sampling periods (P1 to P4) and ten bit cycles of four steps (S1 to S4), 44
+periods of the 440 kHz clock. The input is sampled on C4 and its replica in P1, the first decision
+is taken at the start of P4, and each bit cycle forms V(k+1) = 2 V(k) - b(k) Vref and decides
+b(k+1). The word of a conversion appears at the rising edge that starts the next conversion's P1,
+with valid high for that period. The ideal code of a DC input is vin/LSB + 511.5, with LSB =
+1 V/1024. An input beyond full scale gives 1023 or 0, and the next conversion is unaffected.
+
+The sequencer waits in P1 while start is low and starts a conversion at the first rising edge that
+finds start high, so start held high converts back to back. rst_n is asynchronous and returns the
+sequencer to P1 with every phase at its P1 level and dout at zero. The main OTA's CMFB banks swap
+every clock period from reset, also while idle, so a conversion started an odd number of periods
+after reset begins with the other bank sensing. Every converter bench holds start high from reset.
+One conversion of +0.45 V at tt started a period late (``signoff sim`` with the conversion deck and
+start delayed, this page's commit) gave the same code, 973.
+
+.. image:: img/timing.png
+
+The diagram is drawn from the switch table (``doc/plots.py``) for a made-up set of decisions. Each
+phase reaches its switches through a phase driver that turns off within 2 ns of the clock edge and
+on after a 20 ns dead time, so the figure shows the sequencer's outputs, not the switch gates.
 
 Characteristics
 ---------------
 
-Figures are from run J (the whole CI run on a clean clone of commit b79e24d).
+@CHARACTERISTICS@
 
-============================================== ========== ======== ======== ======== ========= =====
-parameter                                      limit      tt       ss_cold  ff_hot   source    run
-============================================== ========== ======== ======== ======== ========= =====
-resolution                                     10 bits
-conversion rate (440 kHz clock, 44 periods)    10 kS/s
-code error, DC inputs from -0.45 to +0.45 V    2 LSB      0.7      0.7      0.7      extracted J
-code error after a +0.6 V overrange            2 LSB      0.7                        extracted J
-code error of +-0.6 mV after full scale        0.5 LSB    0.114    0.114    0.114    extracted J
-analog supply power at 10 kS/s                 40 uW      26.96                      extracted J
-residue error, worst of 40 samples             0.5 mV     0.672    0.606    0.629    extracted J
-comparator offset, worst of 40 samples         0.4 mV     0.133    0.227    0.117    schematic J
-main OTA phase margin                          60 deg     90.8     97.3     89.2     schematic J
-hold OTA phase margin                          60 deg     87.2     88.1     86.9     schematic J
-common-mode loop margin, least of both OTAs    45 deg     82.8     68.6     83.0     schematic J
-start-up after the supply reaches 90%          100 us     9.1      9.1      9.1      extracted J
-============================================== ========== ======== ======== ======== ========= =====
+Area
+----
 
-The residue error misses its limit on the drawn stage at every corner. The wiring makes the
-recharge about 0.07% high, and couplings from the main OTA's input to the replica top plates let
-the OTA's offset through predictive CDS (Wiring budget of the residue stage). The code errors of
-the same stage stay within 0.7 LSB at every corner.
+The residue stage is drawn. The other blocks are not, so their area is given as device area (gate
+W L of every MOS and the kit's resistors) and cap_cmim area from their schematics, from
+``python3 doc/areas.py`` at commit 34fd356. The routed sequencer's figures are from the flow bench
+of run M.
 
-The reference charge is drawn from the bench reference and is not part of the power figure.
+=========================================== ============ ========== ==========================
+block                                       device um2   MIM um2    layout
+=========================================== ============ ========== ==========================
+residue stage (main OTA, residue network)   287          13,363     338.3 x 329.2 um drawn
+hold OTA                                    196          256
+hold network                                29           8,520
+comparator (preamp, latch)                  118          1,984
+bias network                                1,877        3,277
+phase drivers (40)                          308          0
+sequencer, routed                           @SEQ_CELLS@ cells    @SEQ_DIE@
+=========================================== ============ ========== ==========================
 
 Moving the technique to sg13_lv at 1.2 V
 ----------------------------------------
 
-The error-cancelling converter of "Efficient error-cancelling algorithmic ADC" was planned for a
-1.8 V, 0.18 um double-poly process. Bringing it to sg13_lv devices at 1.08 to 1.32 V with cap_cmim
+The error-cancelling converter of "Efficient error-cancelling algorithmic ADC" (Zheng, Min, Moon and
+Temes; the multiply-by-two by differential recharging in section 3, predictive correlated double
+sampling in section 4) was planned for a 1.8 V, 0.18 um double-poly process. Bringing it to sg13_lv devices at 1.08 to 1.32 V with cap_cmim
 capacitors changed the following.
 
 - Common modes. The OTAs have PMOS input pairs, which need an input common mode at or below
@@ -103,8 +114,30 @@ capacitors changed the following.
 Plots
 -----
 
+``make plots`` runs the conversion bench (vin = 0.2 V), ``ota_dc`` and the model bench at tt, then
+``doc/plots.py``. The plots below are from one such run at commit @PLOTS_COMMIT@.
+
 .. image:: img/conversion_tt.png
 
-A conversion of vin = 0.2 V at tt from power-up: the main and hold OTA outputs (differential) and
-the comparator output, from ``make plots`` (one run of the conversion bench at commit 76dd980,
-residue stage extracted). The word (717) appears with valid at the end.
+A transistor conversion of vin = 0.2 V at tt from power-up, residue stage extracted: the main and
+hold OTA outputs (differential) and the comparator output. The word (717) appears with valid at
+the end.
+
+.. image:: img/spectrum.png
+
+The model's spectrum of the -1 dBFS sine in its worst mismatch draw at tt, with every noise source
+of the model. The noise figures behind it are estimates from .noise.
+
+.. image:: img/linearity.png
+
+Transfer, DNL and INL of a ramp of 64 inputs a code through the same draw, without noise (model).
+
+.. image:: img/power.png
+
+Analog power by block at tt. The OTAs and the bias are their idle supply currents from ``ota_dc``
+(schematic). The comparator and the phase drivers are the rest of what the transistor conversion
+draws over its 44 periods.
+
+.. image:: img/residue_stage.png
+
+The drawn residue stage after its second layout round (``make layout``).
