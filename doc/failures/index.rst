@@ -39,3 +39,4 @@ Each note gives what was seen, its cause and the fix.
    comparator_load
    cmfb_bank_coupling
    gain_sweep
+   model_sndr_ff_hot
