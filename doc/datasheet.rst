@@ -57,7 +57,36 @@ on after a 20 ns dead time, so the figure shows the sequencer's outputs, not the
 Characteristics
 ---------------
 
-@CHARACTERISTICS@
+Figures are from run M, the whole CI run on a clean clone of commit 6baea58, unless a row says
+otherwise. "Model" is the converter model, fed by block simulations at the same corner.
+
+============================================== ========== ======== ======== ======== ========= =====
+parameter                                      limit      tt       ss_cold  ff_hot   source    run
+============================================== ========== ======== ======== ======== ========= =====
+resolution                                     10 bits
+conversion rate (440 kHz clock, 44 periods)    10 kS/s
+code error, DC inputs from -0.45 to +0.45 V    2 LSB      0.7      0.9      0.7      extracted M
+code error after a +0.6 V overrange            2 LSB      0.7                        extracted M
+code error of +-0.6 mV after full scale        0.5 LSB    0.114    0.114    0.114    extracted M
+model code against transistor code, DC inputs  1 LSB      1        1        1        model     M
+SNDR, -1 dBFS sine, worst of 20 draws          56 dB      56.84    57.85    55.87    model     M
+analog supply power at 10 kS/s                 40 uW      26.96                      extracted M
+residue error, worst of 40 samples             0.5 mV     0.216    0.209    0.284    extracted M
+comparator offset, worst of 40 samples         0.4 mV     0.133    0.227    0.117    schematic M
+main OTA phase margin                          60 deg     90.8     97.3     89.2     schematic M
+hold OTA phase margin                          60 deg     87.2     88.1     86.9     schematic M
+common-mode loop margin, least of both OTAs    45 deg     82.8     68.6     83.0     schematic M
+start-up after the supply reaches 90%          100 us     9.1      9.1      9.1      extracted M
+sequencer setup slack, slow/fast, 5% derate    0 ns       2.33                       routed    M
+sequencer hold slack, slow/fast, 5% derate     0 ns       0.205                      routed    M
+============================================== ========== ======== ======== ======== ========= =====
+
+The residue error at ss_cold is the worst of 37 samples: 3 of the 40 runs stopped with a time
+step too small, so the row has no figure there and stands on the pending list. The SNDR misses its
+limit at ff_hot (Model SNDR short at ff_hot). The model's codes for the DC inputs are within 1 LSB
+of the transistor codes, at the limit.
+
+The reference charge is drawn from the bench reference and is not part of the power figure.
 
 Area
 ----
@@ -76,7 +105,7 @@ hold network                                29           8,520
 comparator (preamp, latch)                  118          1,984
 bias network                                1,877        3,277
 phase drivers (40)                          308          0
-sequencer, routed                           @SEQ_CELLS@ cells    @SEQ_DIE@
+sequencer, routed                           3,881                   150 x 150 um die
 =========================================== ============ ========== ==========================
 
 Moving the technique to sg13_lv at 1.2 V
@@ -115,7 +144,10 @@ Plots
 -----
 
 ``make plots`` runs the conversion bench (vin = 0.2 V), ``ota_dc`` and the model bench at tt, then
-``doc/plots.py``. The plots below are from one such run at commit @PLOTS_COMMIT@.
+``doc/plots.py``. The plots below were made that way during this work, from runs on the first
+layout round of the residue stage (conversion and ``ota_dc`` before commit 082e486, the model
+bench at commit c303906), except the layout picture, which is the second round. They have not been
+made again on the second round.
 
 .. image:: img/conversion_tt.png
 

@@ -77,9 +77,10 @@ and both OTAs now sink more than their tail (Residue runs stopped by a cascode c
 which costs 4.4 uW of the 26.96 uW.
 
 The drawn stage passes DRC (the kit's KLayout deck) and LVS (273 devices), measures 337.7 x
-331.4 um after its second layout round, and its own configuration ends SIGNOFF PASS in run J. The model rows, the sequencer's bench
-and the flow are not built yet, so the verdict of `signoff run signoff/jalcyc.toml` is SIGNOFF OPEN,
-and only SIGNOFF PASS is signed off.
+331.4 um after its second layout round, and its own configuration ends SIGNOFF PASS in runs J and M. In run M (a clean clone of commit 6baea58, the second layout round, with the model, sequencer and
+flow benches) three ss_cold residue runs stopped, and the model's SNDR missed 56 dB at ff_hot
+(55.87 dB). Both rows stand on the pending list, so the verdict of `signoff run
+signoff/jalcyc.toml` is SIGNOFF OPEN at best, and only SIGNOFF PASS is signed off.
 
 The charge model of the switch table (`python3 -m model.table_check`) gives, at 60 dB of gain, 5 mV
 of offset on each OTA and C2 = 1.01 C1, a residue error of 0.055 mV at +-0.45 V and a worst code
