@@ -1,4 +1,4 @@
-comparator offset after auto-zero, binary search of the trip point
+comparator trip point in clocked operation, right after a full-scale comparison of each sign
 .include cells/comparator.sp
 
 * The converter's benches run at reltol=1e-3; the latch near metastability needs 1e-4, or a sample
@@ -21,8 +21,9 @@ ibias vdrv vbcmp 0.5u
 xbias vbcmp vbcmp 0 0 sg13_lv_nmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * phases
-* The sequencer's outputs all change on the clock edge, and the drivers make the dead time. Each run
-* starts from an operating point in auto-zero and leaves it at the P3 edge, at time start.
+* The converter's pattern: one period of track, one of latch, two of auto-zero. The sequencer's
+* outputs all change on the clock edge, and the drivers make the dead time. Each run starts from an
+* operating point in auto-zero and leaves it at the first track edge, at time start.
 vaz azsrc 0 pulse({vdd} 0 {start} {edge} {edge} {2*period-edge} {cycle})
 vtrk trksrc 0 pulse(0 {vdd} {start} {edge} {edge} {period-edge} {cycle})
 vlat latsrc 0 pulse(0 {vdd} {start+period} {edge} {edge} {period-edge} {cycle})
@@ -34,18 +35,17 @@ xdtrk vdrv 0 trkin trk trkb phase_driver_late
 xdlat vdrv 0 latin lat latb phase_driver
 
 * step ceiling
-* A PWL source with a corner every nanosecond holds the time step to 1 ns through the latch event
+* A PWL source with a corner every nanosecond holds the time step to 1 ns through the latch events
 * alone. The control section writes its corners for each run.
 vceiling ceiling 0 pwl(0 0 1 0)
 rceiling ceiling 0 1meg
 
 * main output stand-in
-* The step source adds 2 mV differential from the middle of the second cycle's S1, so the
-* decision-time run sees 1 mV below and then 1 mV above the trip point.
-vdiffp dp 0 0
-vstep dstep 0 pulse(0 1m {start+2.5*period} {edge} {edge} 1 2)
-einp srcp 0 vol='0.55 + v(dp) + v(dstep)'
-einn srcn 0 vol='0.55 - v(dp) - v(dstep)'
+* The differential input is a PWL that the control section writes for each run: the full-scale
+* residue through the first comparison, then the test input from the start of auto-zero.
+vdiff dd 0 pwl(0 0 1 0)
+einp srcp 0 vol='0.55 + v(dd) / 2'
+einn srcn 0 vol='0.55 - v(dd) / 2'
 rinp srcp inp 20k
 rinn srcn inn 20k
 cinp inp 0 1p
@@ -84,109 +84,134 @@ let bottom = 0.1 * vdd_now
 let tperiod = 2.2727e-6
 let tstart = 100e-9
 let tlatch = tstart + tperiod
-let tsample = tstart + 2 * tperiod
+let tswitch = tstart + 2 * tperiod
+let tlatch2 = tlatch + 4 * tperiod
 let tvalid = tlatch + 300e-9
-let thold = tsample + 55e-9
-let tstop = thold + 5e-9
-let tsearch = tsample - 1e-9
-let tread = tsample - 2e-9
+let tvalid2 = tlatch2 + 300e-9
+let tread2 = tlatch2 + 600e-9
+let tsearch = tread2 + 5e-9
+let large = 0.5
 
 * first step's ceiling
 * The lat driver's dead time is 10 to 40 ns over corners, so the first step holds the step through
-* 48 ns after the lat edge. The drivers do the same in every run, so later runs hold it only from
-* 1 ns before lat rises in the first step to 10 ns after.
+* 48 ns after each lat edge. The drivers do the same in every run, so later runs hold it only from
+* 1 ns before lat rises to 10 ns after.
 let count = 50
-let corners = vector(2 * count)
+let corners = vector(4 * count)
 let k = 0
 while k < count
   let corners[2 * k] = tlatch - 2e-9 + k * 1e-9
   let corners[2 * k + 1] = k % 2
+  let corners[2 * (k + count)] = tlatch2 - 2e-9 + k * 1e-9
+  let corners[2 * (k + count) + 1] = k % 2
   let k = k + 1
 end
 
-* binary search
+* binary search after each sign
 * Six steps over +-0.5 mV give 0.016 mV. Every step starts from a fresh operating point in
-* auto-zero, so no decision carries into the next. A trip point outside the range leaves one end
-* of it untouched and is reported as 0.5 mV, a miss.
+* auto-zero, compares +large or -large, auto-zeroes for two periods and then decides the test
+* input. A trip point outside the range leaves one end of it untouched and is reported as 0.5 mV
+* of that sign, a miss.
 save v(q) v(lat)
 let range = 0.5e-3
-let low = -range
-let high = range
+let steps = 6
+let wave = vector(6)
+let trips = vector(2)
+let outside = 0
 let bad = 0
-let tlatrise = -1
-let step = 0
-while step < 6
-  alter @vceiling[pwl] = corners
-  let middle = (low + high) / 2
-  let half = middle / 2
-  alter vdiffp dc = $&half
-  tran 50n $&tsearch 0
-  let qs = -10
-  let qv = -10
-  meas tran qv find v(q) at=$&tvalid
-  meas tran qs find v(q) at=$&tread
-  if qs > top & qv > top
-    let high = middle
-  else
-    if qs < bottom & qv < bottom & qs > -1 & qv > -1
-      let low = middle
-    else
+let lead = -1
+let history = 0
+while history < 2
+  let sign = 1 - 2 * history
+  let low = -range
+  let high = range
+  let step = 0
+  while step < steps
+    alter @vceiling[pwl] = corners
+    let middle = (low + high) / 2
+    let wave[0] = 0
+    let wave[1] = sign * large
+    let wave[2] = tswitch
+    let wave[3] = sign * large
+    let wave[4] = tswitch + 100e-9
+    let wave[5] = middle
+    alter @vdiff[pwl] = wave
+    tran 50n $&tsearch 0
+    let qlarge = -10
+    let qs = -10
+    let qv = -10
+    meas tran qlarge find v(q) at=$&tvalid
+    meas tran qv find v(q) at=$&tvalid2
+    meas tran qs find v(q) at=$&tread2
+    if (sign > 0 & qlarge < top) | (sign < 0 & (qlarge > bottom | qlarge < -1))
       let bad = bad + 1
-      echo "invalid q at step $&step: $&qv $&qs"
+      echo "full-scale comparison of sign $&sign decided q = $&qlarge"
     end
+    if qs > top & qv > top
+      let high = middle
+    else
+      if qs < bottom & qv < bottom & qs > -1 & qv > -1
+        let low = middle
+      else
+        let bad = bad + 1
+        echo "invalid q at history $&history step $&step: $&qv $&qs"
+      end
+    end
+    if lead < 0
+      let tlatrise = -1
+      meas tran tlatrise when v(lat)=$&vdd_now/2 rise=1 from=$&tlatch
+      if tlatrise < tlatch
+        echo "lat edge not found"
+        quit 1
+      end
+      let lead = tlatrise - tlatch
+      let count = 12
+      let corners = vector(4 * count)
+      let k = 0
+      while k < count
+        let corners[2 * k] = tlatch + lead - 1e-9 + k * 1e-9
+        let corners[2 * k + 1] = k % 2
+        let corners[2 * (k + count)] = tlatch2 + lead - 1e-9 + k * 1e-9
+        let corners[2 * (k + count) + 1] = k % 2
+        let k = k + 1
+      end
+    end
+    destroy all
+    let step = step + 1
   end
-  if step = 0
-    meas tran tlatrise when v(lat)=$&vdd_now/2 rise=1 from=$&tlatch
-    if tlatrise < tlatch
-      echo "lat edge not found"
-      quit 1
-    end
-    let count = 12
-    let corners = vector(2 * count)
-    let k = 0
-    while k < count
-      let corners[2 * k] = tlatrise - 1e-9 + k * 1e-9
-      let corners[2 * k + 1] = k % 2
-      let k = k + 1
-    end
+  let trips[history] = (low + high) / 2
+  if low = -range
+    let trips[history] = -range
+    let outside = outside + 1
+    echo "trip point below -0.5 mV after sign $&sign"
   end
-  destroy all
-  let step = step + 1
+  if high = range
+    let trips[history] = range
+    let outside = outside + 1
+    echo "trip point above +0.5 mV after sign $&sign"
+  end
+  let history = history + 1
 end
-let trip = (low + high) / 2
-if low = -range | high = range
-  echo "trip point outside +-0.5 mV"
-  let trip = range
-end
-
-* second run's ceiling
-* The first lat edge gets the search's window. The second, where decision time and kickback are
-* measured, gets one that also covers trk off.
-let lead = floor((tlatrise - tlatch) / 1e-9) + 1
-let count2 = count + lead
-let corners2 = vector(2 * (count + count2))
-let k = 0
-while k < count
-  let corners2[2 * k] = corners[2 * k]
-  let corners2[2 * k + 1] = k % 2
-  let k = k + 1
-end
-while k < count + count2
-  let corners2[2 * k] = tlatch + 4 * tperiod - 2e-9 + (k - count) * 1e-9
-  let corners2[2 * k + 1] = k % 2
-  let k = k + 1
-end
+let trip = (trips[0] + trips[1]) / 2
 
 * decision time, supply current and kickback at 1 mV overdrive
-save v(q) v(lat) i(vdd) v(inp) v(srcp)
-alter @vceiling[pwl] = corners2
-let half = (trip - 1e-3) / 2
-alter vdiffp dc = $&half
-let tstop2 = tstop + 4 * tperiod
-tran 50n $&tstop2 0
-let tlat2 = tlatch + 4 * tperiod
+* From auto-zero the first comparison sees 1 mV below the mean trip point. The input then steps to
+* 1 mV above it in the middle of the second auto-zero, and the second decision is timed.
+let tsample = tstart + 2 * tperiod
+let thold = tsample + 55e-9
 let tcycle = tsample + 2 * tperiod
 let tend = tsample + 4 * tperiod
+let tstop = tend + 60e-9
+let tflip = tstart + 2.5 * tperiod
+let wave[1] = trip - 1e-3
+let wave[2] = tflip
+let wave[3] = trip - 1e-3
+let wave[4] = tflip + 0.2e-9
+let wave[5] = trip + 1e-3
+alter @vdiff[pwl] = wave
+alter @vceiling[pwl] = corners
+save v(q) v(lat) i(vdd) v(inp) v(srcp)
+tran 50n $&tstop 0
 let qfirst = 10
 let qheld = 10
 let tlatrise = -1
@@ -197,8 +222,8 @@ let iavg = 1
 let kickpeak = -1
 meas tran qfirst find v(q) at=$&tsample
 meas tran qheld find v(q) at=$&thold
-meas tran tlatrise when v(lat)=$&vdd_now/2 rise=1 from=$&tlat2
-meas tran tdec when v(q)=$&top rise=1 from=$&tlat2
+meas tran tlatrise when v(lat)=$&vdd_now/2 rise=1 from=$&tlatch2
+meas tran tdec when v(q)=$&top rise=1 from=$&tlatch2
 meas tran qfinal find v(q) at=$&tend
 let tlast = tend + 55e-9
 meas tran qlast find v(q) at=$&tlast
@@ -211,12 +236,22 @@ let kickstart = tcycle + 200e-9
 meas tran kickpeak max kick from=$&kickstart to=$&tend
 
 if bad = 0 & qfirst < bottom & qfirst > -1 & qheld < bottom & qheld > -1 & tlatrise > 0 & tdec > 0 & qfinal > top & qlast > top & iavg < 0 & kickpeak >= 0
-  let offset_mv = abs(trip) * 1e3
+  let trip_after_positive_mv = trips[0] * 1e3
+  let trip_after_negative_mv = trips[1] * 1e3
+  let trip_mv = trip * 1e3
+  let memory_mv = abs(trips[0] - trips[1]) / 2 * 1e3
+  let offset_mv = abs(trips[0]) * 1e3
+  if abs(trips[1]) > abs(trips[0])
+    let offset_mv = abs(trips[1]) * 1e3
+  end
   let decision_ns = (tdec - tlatrise) * 1e9
   let supply_ua = -iavg * 1e6
-  let trip_mv = trip * 1e3
   let kickback_mv = kickpeak * 1e3
+  echo "trip_after_positive_mv = $&trip_after_positive_mv"
+  echo "trip_after_negative_mv = $&trip_after_negative_mv"
   echo "trip_mv = $&trip_mv"
+  echo "outside_range = $&outside"
+  echo "memory_mv = $&memory_mv"
   echo "gain_db = $gain_text"
   echo "decision_ns = $&decision_ns"
   echo "supply_ua = $&supply_ua"

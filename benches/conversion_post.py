@@ -2,7 +2,8 @@
 
 Called with no argument after the DC conversion deck (SIGNOFF_VIN gives the input), with 'small'
 after the small-input deck (a full-scale conversion of the opposite sign, then SIGNOFF_VIN), or with
-'typ' after the back-to-back deck, whose inputs are fixed.
+'typ' after the back-to-back deck, whose inputs are fixed, or with 'steady' after the deck that converts
+SIGNOFF_VIN three times back to back.
 """
 import os
 import re
@@ -16,6 +17,7 @@ from model import charge_model, wiring  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PERIOD = 2.2727e-6
 BACK_TO_BACK = [0.6, 0.45, -0.45, 0.45]
+STEADY_CONVERSIONS = 3
 
 
 def load(name, supply):
@@ -48,6 +50,19 @@ def small(supply):
     print(f"code = {found[1][1]}")
     print(f"code_error_lsb = {measure.code_error(found[1][1], vin):.3f}")
     agreement(vin, found[1][1], before=[-0.5 if vin > 0 else 0.5])
+
+
+def steady(supply):
+    vin = float(os.environ["SIGNOFF_VIN"])
+    table, decisions, found = load("small_dc.txt", supply)
+    if len(found) != STEADY_CONVERSIONS:
+        raise measure.MeasureError(f"{len(found)} words in the run, {STEADY_CONVERSIONS} expected")
+    codes = [code for _, code in found]
+    print(f"decisions = {decisions}")
+    print(f"first_code = {codes[0]}")
+    for index, code in enumerate(codes[1:], start=2):
+        print(f"code_{index} = {code}")
+    print(f"code_error_lsb = {max(measure.code_error(code, vin) for code in codes[1:]):.3f}")
 
 
 def back_to_back(supply):
@@ -158,7 +173,7 @@ def agreement(vin, code, before=()):
 def main():
     try:
         supply = float(os.environ["SIGNOFF_DVDD"])
-        modes = {(): dc, ("typ",): back_to_back, ("small",): small}
+        modes = {(): dc, ("typ",): back_to_back, ("small",): small, ("steady",): steady}
         if tuple(sys.argv[1:]) not in modes:
             sys.exit(f"conversion: unknown mode {' '.join(sys.argv[1:])}")
         modes[tuple(sys.argv[1:])](supply)

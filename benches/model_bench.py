@@ -188,10 +188,11 @@ def main():
         block = finish(running[0], ("main_gain_db", "hold_gain_db", "main_offset_mv", "hold_offset_mv",
                                     "main_tau_ns", "hold_tau_ns"))
         running.append(start(noise, folder))
-        block["comparator_offset_mv"] = finish(running[1], ("trip_mv",))["trip_mv"]
+        search = finish(running[1], ("trip_mv", "outside_range"))
         # The search reports a trip point outside its +-0.5 mV range as its end, which is no measure.
-        if abs(block["comparator_offset_mv"]) >= 0.49:
+        if search["outside_range"] != 0:
             raise BenchError("the comparator's trip point is outside the search range, see model_comparator.log")
+        block["comparator_offset_mv"] = search["trip_mv"]
         finish(running[2], ("noise_done",))
     finally:
         for process, log, _ in running:

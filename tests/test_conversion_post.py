@@ -3,6 +3,7 @@ import subprocess
 import sys
 
 import numpy as np
+import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SUPPLY = 1.2
@@ -71,6 +72,34 @@ def test_small_input_needs_two_words(tmp_path):
     assert "two expected" in result.stderr
 
 
+@pytest.mark.parametrize("codes", [[514, 511, 514], [514, 514, 511]])
+def test_steady_input_takes_the_worst_later_word(tmp_path, codes):
+    write_words(tmp_path, codes, "small_dc.txt")
+    result = post(tmp_path, 2.75e-3, "steady")
+    assert result.returncode == 0, result.stderr
+    assert "code_error_lsb = 3.316" in result.stdout
+
+
+def test_steady_input_leaves_the_first_word_out(tmp_path):
+    write_words(tmp_path, [505, 514, 514], "small_dc.txt")
+    result = post(tmp_path, 2.75e-3, "steady")
+    assert "first_code = 505" in result.stdout
+    assert "code_error_lsb = 0.316" in result.stdout
+
+
+def test_steady_input_negative(tmp_path):
+    write_words(tmp_path, [509, 509, 508], "small_dc.txt")
+    result = post(tmp_path, -2.75e-3, "steady")
+    assert "code_error_lsb = 0.684" in result.stdout
+
+
+def test_steady_input_needs_three_words(tmp_path):
+    write_words(tmp_path, [514, 514], "small_dc.txt")
+    result = post(tmp_path, 2.75e-3, "steady")
+    assert result.returncode != 0
+    assert "3 expected" in result.stderr
+
+
 def test_unknown_mode_fails(tmp_path):
     write_words(tmp_path, [0, 512])
     result = post(tmp_path, 0.6e-3, "smal")
@@ -82,7 +111,6 @@ def test_unknown_mode_fails(tmp_path):
 
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import conversion_post  # noqa: E402
-import pytest  # noqa: E402
 from benches import measure  # noqa: E402
 
 DECK = """* run at tt, 1.2 V, 27 C
