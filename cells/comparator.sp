@@ -1,16 +1,19 @@
 * auto-zeroed comparator
 .subckt comparator vdda vssa inp inn vcm vbcmp az azb trk trkb lat latb q
 * input switches
-XTPN inp trk lp vssa sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum size limits the charge mismatch left on lp at trk off
-XTPP inp trkb lp vdda sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ matches XTPN, cancels part of its charge
-XTNN inn trk ln vssa sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ matches XTPN
-XTNP inn trkb ln vdda sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ matches XTPP
+XTPN inp trk lp vssa sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ drives lp to the input early in track; at 0.15u the reference switches' charge lingered and gave up to 0.9 mV of offset at ss_cold
+XTPP inp trkb lp vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ matches XTPN, cancels part of its charge
+XTNN inn trk ln vssa sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ matches XTPN
+XTNP inn trkb ln vdda sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ matches XTPP
 
 * reference switches
-XVPN lp azl vcm vssa sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ minimum size, tracks XTPN
-XVPP lp azlb vcm vdda sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ matches XVPN
-XVNN ln azl vcm vssa sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ matches XVPN
-XVNP ln azlb vcm vdda sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u $ matches XVPP
+* Their charge at turn-off lands on lp and ln while gp and gn already float. Track then drives the
+* plates to the input, and must do so early, because the preamp integrates whatever that charge
+* leaves on its gates until the latch decides.
+XVPN lp azl vcm vssa sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ returns lp to vcm within the two auto-zero periods at ss_cold, which 0.15u did not
+XVPP lp azlb vcm vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pairs with XVPN at mid-rail
+XVNN ln azl vcm vssa sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XVPN
+XVNP ln azlb vcm vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XVPP
 
 * input capacitors
 * In track each capacitor is in series with the preamp gate (about 70 fF), so going from 0.15 to
@@ -25,14 +28,16 @@ XCN3 gn ln cap_cmim w=10u l=10u $ unit 3 of XCN1
 XCN4 gn ln cap_cmim w=10u l=10u $ unit 4 of XCN1
 
 * auto-zero feedback
-XAPN gp az outn vssa sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ small for charge mismatch, the compensation caps keep the loop stable with its resistance
-XAPP gp azb outn vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ matches XAPN, cancels part of its charge
-XANN gn az outp vssa sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ matches XAPN
-XANP gn azb outp vdda sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ matches XAPP
+XAPN gp az outn vssa sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ its resistance into the input capacitors sets the auto-zero loop's settling; 0.3u left up to 1 mV on the gates after full scale at ss_cold
+XAPP gp azb outn vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ matches XAPN, cancels part of its charge
+XANN gn az outp vssa sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ matches XAPN
+XANP gn azb outp vdda sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ matches XAPP
 
 * auto-zero loop compensation
-* The switched caps load the preamp outputs only while az is high. With the fixed caps they slow the
-* loop below the pole of the feedback switch and the gate node.
+* The switched caps load the preamp outputs only while az is high. The feedback switch's resistance
+* into the input capacitors, whose plates sit on vcm, is the loop's other pole. At ss_cold it lies
+* below the crossover, so the loop rings after a full-scale comparison and the switch's width sets
+* how fast the ringing dies.
 XKPN outp az kp vssa sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ only needs to settle 0.5 pF within the auto-zero phase
 XKPP outp azb kp vdda sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XKPN
 XKNN outn az kn vssa sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ matches XKPN
