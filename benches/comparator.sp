@@ -111,7 +111,8 @@ end
 * Six steps over +-0.5 mV give 0.016 mV. Every step starts from a fresh operating point in
 * auto-zero, compares +large or -large, auto-zeroes for two periods and then decides the test
 * input. A trip point outside the range leaves one end of it untouched and is reported as 0.5 mV
-* of that sign, a miss.
+* of that sign, a miss. After -large the search first tries both ends of the final interval found
+* after +large, and searches the whole range again only if the trip point is not between them.
 save v(q) v(lat)
 let range = 0.5e-3
 let steps = 6
@@ -121,76 +122,119 @@ let outside = 0
 let bad = 0
 let lead = -1
 let history = 0
+let sign = 1
+let low = -range
+let high = range
+let step = 0
+let check = 0
+let test = 0
+let above = 0
 while history < 2
-  let sign = 1 - 2 * history
-  let low = -range
-  let high = range
-  let step = 0
-  while step < steps
-    alter @vceiling[pwl] = corners
-    let middle = (low + high) / 2
-    let wave[0] = 0
-    let wave[1] = sign * large
-    let wave[2] = tswitch
-    let wave[3] = sign * large
-    let wave[4] = tswitch + 100e-9
-    let wave[5] = middle
-    alter @vdiff[pwl] = wave
-    tran 50n $&tsearch 0
-    let qlarge = -10
-    let qs = -10
-    let qv = -10
-    meas tran qlarge find v(q) at=$&tvalid
-    meas tran qv find v(q) at=$&tvalid2
-    meas tran qs find v(q) at=$&tread2
-    if (sign > 0 & qlarge < top) | (sign < 0 & (qlarge > bottom | qlarge < -1))
-      let bad = bad + 1
-      echo "full-scale comparison of sign $&sign decided q = $&qlarge"
-    end
-    if qs > top & qv > top
-      let high = middle
+  let test = (low + high) / 2
+  if check = 1
+    let test = low
+  end
+  if check = 2
+    let test = high
+  end
+  alter @vceiling[pwl] = corners
+  let wave[0] = 0
+  let wave[1] = sign * large
+  let wave[2] = tswitch
+  let wave[3] = sign * large
+  let wave[4] = tswitch + 100e-9
+  let wave[5] = test
+  alter @vdiff[pwl] = wave
+  tran 50n $&tsearch 0
+  let qlarge = -10
+  let qs = -10
+  let qv = -10
+  meas tran qlarge find v(q) at=$&tvalid
+  meas tran qv find v(q) at=$&tvalid2
+  meas tran qs find v(q) at=$&tread2
+  if (sign > 0 & qlarge < top) | (sign < 0 & (qlarge > bottom | qlarge < -1))
+    let bad = bad + 1
+    echo "full-scale comparison of sign $&sign decided q = $&qlarge"
+  end
+  let above = 0
+  if qs > top & qv > top
+    let above = 1
+  else
+    if qs < bottom & qv < bottom & qs > -1 & qv > -1
+      let above = 0
     else
-      if qs < bottom & qv < bottom & qs > -1 & qv > -1
-        let low = middle
-      else
-        let bad = bad + 1
-        echo "invalid q at history $&history step $&step: $&qv $&qs"
-      end
+      let bad = bad + 1
+      echo "invalid q after sign $&sign at $&test V: $&qv $&qs"
     end
-    if lead < 0
-      let tlatrise = -1
-      meas tran tlatrise when v(lat)=$&vdd_now/2 rise=1 from=$&tlatch
-      if tlatrise < tlatch
-        echo "lat edge not found"
-        quit 1
-      end
-      let lead = tlatrise - tlatch
-      let count = 12
-      let corners = vector(4 * count)
-      let k = 0
-      while k < count
-        let corners[2 * k] = tlatch + lead - 1e-9 + k * 1e-9
-        let corners[2 * k + 1] = k % 2
-        let corners[2 * (k + count)] = tlatch2 + lead - 1e-9 + k * 1e-9
-        let corners[2 * (k + count) + 1] = k % 2
-        let k = k + 1
-      end
+  end
+  if lead < 0
+    let tlatrise = -1
+    meas tran tlatrise when v(lat)=$&vdd_now/2 rise=1 from=$&tlatch
+    if tlatrise < tlatch
+      echo "lat edge not found"
+      quit 1
     end
-    destroy all
+    let lead = tlatrise - tlatch
+    let count = 12
+    let corners = vector(4 * count)
+    let k = 0
+    while k < count
+      let corners[2 * k] = tlatch + lead - 1e-9 + k * 1e-9
+      let corners[2 * k + 1] = k % 2
+      let corners[2 * (k + count)] = tlatch2 + lead - 1e-9 + k * 1e-9
+      let corners[2 * (k + count) + 1] = k % 2
+      let k = k + 1
+    end
+  end
+  destroy all
+
+  * next test
+  let done = 0
+  if check = 0
+    if above = 1
+      let high = test
+    else
+      let low = test
+    end
     let step = step + 1
+    if step = steps
+      let done = 1
+    end
+  else
+    if (check = 1 & above = 0) | (check = 2 & above = 1)
+      let check = check + 1
+      if check = 3
+        let done = 1
+      end
+    else
+      let check = 0
+      let low = -range
+      let high = range
+    end
   end
-  let trips[history] = (low + high) / 2
-  if low = -range
-    let trips[history] = -range
-    let outside = outside + 1
-    echo "trip point below -0.5 mV after sign $&sign"
+  if done = 1
+    let trips[history] = (low + high) / 2
+    if low = -range
+      let trips[history] = -range
+      let outside = outside + 1
+      echo "trip point below -0.5 mV after sign $&sign"
+    end
+    if high = range
+      let trips[history] = range
+      let outside = outside + 1
+      echo "trip point above +0.5 mV after sign $&sign"
+    end
+    let history = history + 1
+    let sign = -1
+    let step = 0
+    let check = 0
+    if outside = 0
+      let check = 1
+    else
+      let low = -range
+      let high = range
+    end
   end
-  if high = range
-    let trips[history] = range
-    let outside = outside + 1
-    echo "trip point above +0.5 mV after sign $&sign"
-  end
-  let history = history + 1
 end
 let trip = (trips[0] + trips[1]) / 2
 
