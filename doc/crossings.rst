@@ -46,17 +46,20 @@ hold OTA phase margin              87.0         87.7         87.4         87.5
 hold OTA common-mode margin        84.9         84.7         72.1         85.3
 start-up to 10 mV (us)             9.13         9.13         9.13         9.13
 comparator preamp gain (dB)        39.5         40.5         41.3         39.7
-comparator decision time (ns)      0.77         1.21         1.04         0.62
-comparator supply (uA)             2.30         1.74         1.42         2.48
-comparator kickback (mV)           0.087        0.074        0.074        0.110
+comparator decision time (ns)      4.26         6.10         4.54         4.21
+comparator supply (uA)             2.30         1.74         1.42         2.49
+comparator kickback (mV)           0.313        0.266        0.260        0.412
 comparator offset, nominal (mV)    0.008        0.008        0.008        0.008
+comparator memory, nominal (mV)    0            0            0            0
 ================================== ============ ============ ============ ============
 
 The switch sweep at ss, 1.08 V, -40 C gave 15.7 kOhm worst for the tgate over 0.30 to 0.80 V, and
 11.7 kOhm worst for the NMOS switch over 0.25 to 0.35 V. Both are under the 20 kOhm budget.
 
 The comparator ran at its nominal sample only (``--samples 0``), so its offset is the search step
-(7.8 uV) and says only that the trip point is found. The preamp gain is 0.3 to 0.5 dB under the 40 dB
+(7.8 uV) and says only that the trip point is found, after a full-scale comparison of either sign.
+Its figures are from the clocked bench on commit 8a15dc7, run again after the switches of the note
+"Comparator memory at ss_cold" changed. The preamp gain is 0.3 to 0.5 dB under the 40 dB
 budget at both fast crossings. That budget is not a row, and the comparator is another block, so
 it is listed here and not mended.
 
@@ -78,9 +81,8 @@ worst output common-mode error at the end of a run was 7 mV, at ss_cold_bcs.
 Later changes
 -------------
 
-Two cells changed after these runs: the comparator's latch got a weak tail (note "Small-input
-decision") and the hold network got its leakage-balancing tgates (note "Residue gain short at
-ff_hot"). The comparator and loop figures above predate both, and the crossings were not run again.
+The hold network got its leakage-balancing tgates after these runs (note "Residue gain short at
+ff_hot"). The loop figures above predate it, and the loop benches were not run again.
 
 Not run
 -------
@@ -103,7 +105,8 @@ bench (s)    ff_hot_low   ss_hot_low   ss_cold_bcs  ff_hot_wcs
 loop_main    60           43           84           49
 loop_hold    41           36           65           93
 startup      316          84           81           72
-comparator   22           21           21           19
+comparator   33           41           36           33
 ============ ============ ============ ============ ============
 
-switch_ron took 2 CPU-s at ss_cold.
+switch_ron took 2 CPU-s at ss_cold. The comparator row is from the clocked bench on commit
+8a15dc7, one run at a time under ``env -i`` with one or two other simulations on the machine.

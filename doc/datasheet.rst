@@ -67,12 +67,14 @@ resolution                                     10 bits
 conversion rate (440 kHz clock, 44 periods)    10 kS/s
 code error, DC inputs from -0.45 to +0.45 V    2 LSB      0.7      0.9      0.7      extracted M
 code error after a +0.6 V overrange            2 LSB      0.7                        extracted M
-code error of +-0.6 mV after full scale        0.5 LSB    0.114    0.114    0.114    extracted M
+code error of +-0.6 mV after full scale        0.5 LSB    0.114    0.114    0.114    extracted O
+code error of +-2.75 mV, three back to back    2 LSB      0.316    0.316    0.316    extracted O
 model code against transistor code, DC inputs  1 LSB      1        1        1        model     M
 SNDR, -1 dBFS sine, worst of 20 draws          56 dB      56.84    57.85    55.87    model     M
 analog supply power at 10 kS/s                 40 uW      26.96                      extracted M
 residue error, worst of 40 samples             0.5 mV     0.216    0.209    0.284    extracted M
-comparator offset, worst of 40 samples         0.4 mV     0.133    0.227    0.117    schematic M
+comparator offset, worst of 40 samples         0.4 mV     0.133    0.195    0.133    schematic O
+comparator memory, worst of 40 samples         0.1 mV     0        0        0        schematic O
 main OTA phase margin                          60 deg     90.8     97.3     89.2     schematic M
 hold OTA phase margin                          60 deg     87.2     88.1     86.9     schematic M
 common-mode loop margin, least of both OTAs    45 deg     82.8     68.6     83.0     schematic M
@@ -80,6 +82,12 @@ start-up after the supply reaches 90%          100 us     9.1      9.1      9.1 
 sequencer setup slack, slow/fast, 5% derate    0 ns       2.33                       routed    M
 sequencer hold slack, slow/fast, 5% derate     0 ns       0.205                      routed    M
 ============================================== ========== ======== ======== ======== ========= =====
+
+Rows marked O are from run O, ``signoff sim`` of the comparator, small_dc and small_inputs benches
+at the three corners on commit 8a15dc7. The comparator's offset is the larger of its two trip
+points in the converter's phase pattern, one right after a comparison of +0.5 V and one right after
+-0.5 V, and its memory is half their difference. The code error of +-2.75 mV is the worse of the
+second and third of three conversions from power-up.
 
 The residue error at ss_cold is the worst of 37 samples: 3 of the 40 runs stopped with a time
 step too small, so the row has no figure there and stands on the pending list. The SNDR misses its

@@ -262,3 +262,9 @@ Each was checked against the project's files before it was taken.
        residue error and to g Vref, and ``tests/test_wiring.py``. The conversion bench's
        ``model_delta_lsb`` runs the charge model with the wiring of the run's own netlist
        (``model_agreement``), and so does the ``model`` bench.
+   * - 26
+     - serious
+     - At ss_cold the comparator kept 7 mV of its last comparison, and +-2.75 mV converted back to
+       back read 3.3 LSB off.
+     - Wider reference, track and auto-zero switches (Comparator memory at ss_cold).
+     - ``comparator_offset``, ``comparator_memory``, ``small_dc_codes``.

@@ -321,3 +321,29 @@ The conversion bench's post script now adds a DC gain run of the drawn stage and
 model's conversion, about 3.5 CPU-s a run. The model fault reruns the model at every corner (about
 200 CPU-s) and the logic fault the sequencer bench (about 20 CPU-s). The new runs come to about
 10 CPU-minutes in all, against the 306 of run L.
+
+Clocked comparator bench and steady small inputs
+------------------------------------------------
+
+The comparator bench now runs the converter's phase pattern (Comparator memory at ss_cold). Each
+run of its search simulates a full-scale comparison, two periods of auto-zero and the test
+comparison, about 5.2 periods, where the old search ran two periods from an operating point. Of the
+908 time points of one such run at ss_cold, 49% fall within 2 ns of a clock edge or 20 to 30 ns
+after it, where the drivers turn off and on, and a 500 ns step ceiling in place of 50 ns left the
+CPU time unchanged. The search after -0.5 V first tries both ends of the interval found after
++0.5 V, which takes 8 runs instead of 12 whenever the two trip points agree, with the same figures
+(six ss_cold samples of commit 8a15dc7 run again). On that commit a sample took 35 CPU-s
+(``signoff sim ... comparator --corner tt --samples 2 -j 1`` under ``env -i``, 70 CPU-s, with two
+other simulations on the machine), and the shorter search takes about 23 CPU-s, against 9 before.
+
+The steady small-input bench (``small_dc``) converts three times in one run of 302.5 us. One run
+of +2.75 mV at tt took 691 CPU-s under ``env -i`` with one to seven other runs on the machine, and
+the six runs of run O took 843 to 919 s each with eight to ten runs at once. The bench has
+signoff's ``minutes`` key at 40.
+
+The model bench runs the clocked comparator deck beside its stage deck and took 96 CPU-s (62 s
+wall) at tt under ``env -i``, against 63 CPU-s before.
+
+Together these add about 1,700 CPU-s alone for the comparator's 120 runs, about 4,100 for the six
+small_dc runs and about 200 for the model and its fault, about 100 CPU-minutes alone and up to
+twice that with eight runs at once.

@@ -40,3 +40,4 @@ Each note gives what was seen, its cause and the fix.
    cmfb_bank_coupling
    gain_sweep
    model_sndr_ff_hot
+   comparator_memory

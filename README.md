@@ -44,12 +44,14 @@ the documentation, under Jalcyc switch table.
 
 ## Results
 
-Every figure below comes from one run, "run J": the whole `.ci/run` on a clean clone of commit
+Most figures below come from "run J": the whole `.ci/run` on a clean clone of commit
 b79e24d, with the stock ngspice, as CI runs it. Run K, the same on commit 76dd980, gave every
 figure again in 37.8 minutes (wall and CPU time of both under Run times in the documentation). "Extracted" means that the residue stage (main OTA, CMFB, capacitors and switches)
 is simulated from its layout's extraction, with the hold amplifier, comparator, bias and drivers
 on their schematics. "Schematic" simulates the cells' schematics with the kit's models, junction
-areas and estimated wire loads. Margin is against the limit.
+areas and estimated wire loads. Margin is against the limit. The comparator rows and the small-input
+rows come from run O instead: `signoff sim signoff/jalcyc.toml BENCH --corner tt,ss_cold,ff_hot` of
+the comparator, small_dc and small_inputs benches on commit 8a15dc7.
 
 | row | limit | tt | ss_cold | ff_hot | least margin | source, run |
 |---|---|---|---|---|---|---|
@@ -58,8 +60,10 @@ areas and estimated wire loads. Margin is against the limit.
 | power at 10 kS/s, drivers and bias current included | 40 uW (stretch 25) | 26.96 | | | 33% | extracted, J |
 | residue_error, worst of 40 samples, C2 = 1.01 C1 | 0.5 mV | 0.672 | 0.606 | 0.629 | unmet | extracted, J |
 | stage_residue_error, drawn stage, nominal | 0.5 mV | 0.330 | 0.304 | 0.191 | 34% | extracted, J |
-| small_input_codes (own row): +-0.6 mV after full scale | 0.5 LSB | 0.114 | 0.114 | 0.114 | 77% | extracted, J |
-| comparator offset after auto-zero, worst of 40 samples | 0.4 mV | 0.133 | 0.227 | 0.117 | 43% | schematic, J |
+| small_input_codes (own row): +-0.6 mV after full scale | 0.5 LSB | 0.114 | 0.114 | 0.114 | 77% | extracted, O |
+| small_dc_codes (own row): +-2.75 mV, second and third of three conversions | 2 LSB | 0.316 | 0.316 | 0.316 | 84% | extracted, O |
+| comparator offset, clocked, after +-0.5 V, worst of 40 samples | 0.4 mV | 0.133 | 0.195 | 0.133 | 51% | schematic, O |
+| comparator_memory (own row): half the trip difference after +0.5 and -0.5 V | 0.1 mV | 0 | 0 | 0 | 100% | schematic, O |
 | main OTA phase / common-mode margin, least step | 60 / 45 deg | 90.8 / 90.2 | 97.3 / 86.0 | 89.2 / 88.4 | 49% / 91% | schematic, J |
 | hold OTA phase / common-mode margin, least step | 60 / 45 deg | 87.2 / 82.8 | 88.1 / 68.6 | 86.9 / 83.0 | 45% / 53% | schematic, J |
 | start-up to both output common modes within 10 mV | 100 us | 9.1 | 9.1 | 9.1 | 91% | extracted, J |
