@@ -18,7 +18,7 @@ pin         direction function
 =========== ========= =========================================================
 vdda, vssa  supply    analog supply, 1.08 to 1.32 V, and ground
 dvdd, dvss  supply    supply of the sequencer and its logic levels (equal to vdda)
-vinp, vinn  input     differential input, common mode 0.55 V
+vinp, vinn  input     differential input, common mode 0.55 V, sampled on 2 pF a side during P1
 vrefp       input     0.80 V reference
 vrefn       input     0.30 V reference
 vcm         input     0.55 V output common mode
@@ -29,6 +29,9 @@ start       input     converts while high, back to back
 dout[9:0]   output    conversion word, offset binary, dout9 is b1
 valid       output    high for one clock period when dout changes
 =========== ========= =========================================================
+
+The characteristics of the whole converter below hold for an input source of 1 kOhm a side. Every
+one of them was taken with vrefp, vrefn and vcm each driven through 100 Ohm with 100 pF off chip.
 
 Operation
 ---------
