@@ -90,7 +90,8 @@ Rows marked O are from run O, ``signoff sim`` of the comparator, small_dc and sm
 at the three corners on commit 8a15dc7. The comparator's offset is the larger of its two trip
 points in the converter's phase pattern, one right after a comparison of +0.5 V and one right after
 -0.5 V, and its memory is half their difference. The code error of +-2.75 mV is the worse of the
-second and third of three conversions from power-up.
+second and third of three conversions from power-up. Run P, the whole CI run on a clean clone of
+commit 950690a, gave the same figures for these rows.
 
 The residue error at ss_cold is the worst of 37 samples: 3 of the 40 runs stopped with a time
 step too small, so the row has no figure there and stands on the pending list. The SNDR misses its

@@ -347,3 +347,26 @@ wall) at tt under ``env -i``, against 63 CPU-s before.
 Together these add about 1,700 CPU-s alone for the comparator's 120 runs, about 4,100 for the six
 small_dc runs and about 200 for the model and its fault, about 100 CPU-minutes alone and up to
 twice that with eight runs at once.
+
+Run P is ``bash .ci/run`` on a clean clone of commit 950690a in a sibling folder, with an empty
+HOME, the stock ngspice and 8 cores, with nothing else on the machine. It ended with exit code 0
+after 79.0 minutes (4742 s), with 571 CPU-minutes (34,278 s user and 110 s system), SIGNOFF OPEN
+on the converter's configuration and SIGNOFF PASS on the stage's. signoff's spec check took
+4555 s. Wall time of each run, with eight at once:
+
+============== ===== ============ ==========
+bench          runs  average (s)  total (s)
+============== ===== ============ ==========
+residue        120   129          15,526
+conversion     15    331          4,960
+small_dc       6     752          4,509
+comparator     120   28           3,407
+small_inputs   6     540          3,242
+conversion_typ 1     1,101        1,101
+startup        3     133          400
+loop_main      3     57           171
+loop_hold      3     29           87
+============== ===== ============ ==========
+
+The last four small_dc runs started 64 minutes into the run, after the comparator's, and at 70
+minutes they were the only simulations on the machine. The run is under the 90-minute ceiling.

@@ -51,7 +51,8 @@ is simulated from its layout's extraction, with the hold amplifier, comparator, 
 on their schematics. "Schematic" simulates the cells' schematics with the kit's models, junction
 areas and estimated wire loads. Margin is against the limit. The comparator rows and the small-input
 rows come from run O instead: `signoff sim signoff/jalcyc.toml BENCH --corner tt,ss_cold,ff_hot` of
-the comparator, small_dc and small_inputs benches on commit 8a15dc7.
+the comparator, small_dc and small_inputs benches on commit 8a15dc7. Run P, the whole `.ci/run` on a
+clean clone of commit 950690a, gave the same figures for them.
 
 | row | limit | tt | ss_cold | ff_hot | least margin | source, run |
 |---|---|---|---|---|---|---|
